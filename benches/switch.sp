@@ -1,0 +1,27 @@
+switch: on-resistance of a tracking transmission gate across the signal range
+.include cells/mdac_switches.sp
+
+vdda vdda 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+vsig a 0 0.9
+itest b 0 -10u
+xtg a b en enb vdda 0 mdac_tg
+xtgs a c en enb vdda 0 mdac_tgs
+itests c 0 -10u
+
+.control
+dc vsig 0.6 1.2 0.01
+let ron = (v(b) - v(a))/10u
+let rons = (v(c) - v(a))/10u
+meas dc ron_mid find ron at=0.9
+meas dc ron_max max ron
+meas dc ron_min min ron
+meas dc mux_max max rons
+let ron_kohm = ron_mid/1000
+let ron_max_kohm = ron_max/1000
+let ron_spread_pct = 100*(ron_max - ron_min)/ron_mid
+let mux_kohm = mux_max/1000
+print ron_kohm ron_max_kohm ron_spread_pct mux_kohm
+.endc
+.end

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand calculation. Each finding below
+has a failing case that was worked through step by step, and a fix that is now part of the design. The last
+column names the bench, case or recorded run in this project that covers it. "Not built yet" means the
+covering part is still on the pending list (signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The residue cases +0.6 V with D = +1 and -0.6 V with D = -1 draw no charge from the references and
+       cancel a capacitor ratio error. A 1 fF coupling onto the summing node reads 0 mV there and 1.2 mV at
+       0 V with D = -1.
+     - high
+     - Force the digit and add 0 V with D = +1 and with D = -1, compared with the nominal ratio. The worst
+       of the four cases is the figure.
+     - residue bench, cases 0 to 3 (the digit is forced by swapping one comparator's references)
+   * - R2
+     - A standard-Vt transmission gate passing 0.9 V has 15.4 kohm at slow_cold, so the mid-rail switches
+       cannot track.
+     - high
+     - Every mid-rail switch is a low-Vt transmission gate (nfet_01v8_lvt 10/0.15 with pfet_01v8_lvt
+       20/0.35), and pair A tracks the input for the whole bias lead.
+     - switch bench and its row switch_on_resistance at every corner
+   * - R3
+     - In the hold the summing nodes and the common-mode control node touch only capacitors and off
+       switches, so .noise runs at an operating point set by leakage, with the outputs possibly at a rail.
+     - high
+     - Hold each floating node at its hold-state voltage through a 1 Gohm noiseless resistor, fail the bench
+       unless the operating point is within 10 mV, integrate across the tracking pair from 1 kHz to 10 GHz,
+       and add no switch kT/C twice.
+     - noise bench
+   * - R4
+     - A floating common-mode feedback node drifts by 0.5 V in the 1 ms gap at 1 kS/s, and a clamped one
+       loses its charge, so the first hold starts far from the output common mode.
+     - medium
+     - The CMFB capacitors are reset to defined voltages while the opamp is off, and every converter run
+       starts from the DC off state.
+     - converter bench (each input converted from the DC off state)
+   * - R5
+     - Pair B keeps the last residue of the previous conversion, so the first hold after a conversion at
+       -full scale has to move the output by 0.98 V.
+     - medium
+     - Both plates of pair B are held at VCM during the lead: pair B tracks the opamp outputs, which are
+       clamped to VCM while the opamp is off, with its top plates on VCM.
+     - converter and residue benches (pair B starts from its reset state)
+   * - R6
+     - A digit captured on the edge that ends its phase has only the clock-generator and latch delay as hold
+       margin, which d_cosim cannot show.
+     - medium
+     - One digit latch for each pair, and an output latch for the controller (see case 1 of the second
+       review), read half a cycle inside its validity.
+     - converter bench; the timing of the flow is not built yet
+   * - R7
+     - A late decision leaves the previous digit on the reference switches, and kicks the summing node
+       0.54 V the wrong way.
+     - medium
+     - The digit latch is cleared while its pair tracks, and a reference switch closes only on a valid
+       digit. The non-overlap gap exceeds a decision at 10 mV overdrive plus latch and driver.
+     - residue bench, case 4 (real comparators at 10 mV overdrive)
+   * - R8
+     - With 6% trim steps a one-sided bisection may end 5.9% low, and a plain test mirror adds an error the
+       trim cannot see.
+     - medium
+     - Geometric 5% steps over a span of 2.08, a fifth reading that keeps the nearer of the two bracketing
+       codes, and a cascoded test mirror.
+     - trim bench and the tests of the trim procedure
+   * - R9
+     - The CPU time of the sign-off was budgeted for one run and not for the total of all benches, corners
+       and samples.
+     - medium
+     - One input a converter run, thresholds by successive approximation, and the CPU time of every bench
+       recorded.
+     - README, table of run times
+   * - R10
+     - With standard-Vt switches the tracking time constant moves by 3.8 ns over the signal range, which the
+       model would not see.
+     - medium
+     - Low-Vt switches, and the model takes the switch on-resistance over the signal range from a block
+       simulation at each corner.
+     - not built yet (the model)
+   * - R11
+     - The 1% off-current row allows 17 uA, ten times the conversion power at 1 kS/s.
+     - medium
+     - A design target of 0.15 uA at typical, held by a row of the project's own.
+     - offstate bench and its row off_current_typical
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A digit latch is cleared while its pair tracks, so D1 is valid only while CLK is high in cycle 5, and
+       a capture on the falling edge races the clear by about 1.5 ns. A late capture reads a legal 0.
+     - high
+     - Each pair has an output latch that is open while the pair holds and closed while it tracks. The
+       controller reads it, and a digit stays readable from early in its hold phase to early in the next.
+     - converter bench; the flow's input delays are not built yet
+   * - 2
+     - A START pulse in cycles 1 to 19 has no defined result, and a host that answers DONE with a pulse
+       can wait forever or convert too fast.
+     - medium
+     - A START seen during cycles 1 to 19 is remembered and starts a conversion at cycle 20.
+     - the controller; the case in the logic bench is not built yet
+   * - 3
+     - Every binding row passes with an off current that stops power scaling near 10 kS/s.
+     - medium
+     - A row of the project's own holds the off current at 0.15 uA at tt, 27 C.
+     - offstate bench and its row off_current_typical
