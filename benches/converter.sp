@@ -1,5 +1,6 @@
 converter: one dc input converted from the off state, controller in d_cosim
 .param vin_diff=0.01 trim_code=8
+.option klu
 .include cells/adc_core.sp
 
 * supplies and references

@@ -13,7 +13,7 @@ rvcm vcm_src vcm 50
 xdrefp refp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=2
 xdrefn refn 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=2
 xdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=2
-vinp inp_src 0 0.9
+vinp inp_src 0 0.9 ac 1
 vinn inn_src 0 0.9
 rinp inp_src inp 50
 rinn inn_src inn 50
@@ -61,15 +61,19 @@ xcmplo cmpinp cmpinn refn refp vcm ct ctb ce ceb clp_free cln_free vdda 0 compar
 cw_ibias ibias 0 30f
 
 * operating point of the floating nodes
-* noiseless 1 gohm holds: summing nodes to vcm, across each feedback capacitor, and a dc servo on the
-* common-mode control node that stands in for the charge its switched capacitors would hold
-rhold_sp sump vcm 1g noisy=0
-rhold_sn sumn vcm 1g noisy=0
+* the noiseless 1 gohm holds of the summing nodes end on a common-mode servo, because at 125 c the leakage
+* of the off switches through 1 gohm alone moves them by more than 100 mV; the differential is left to the
+* opamp's own loop. the servo on the common-mode control node stands in for its switched capacitors' charge
+rhold_sp sump hold_cm 1g noisy=0
+rhold_sn sumn hold_cm 1g noisy=0
+ehold hold_cm 0 vol='v(vcm) + 1000*(v(vcm) - (v(sump) + v(sumn))/2)'
 rhold_fp voutp sumn 1g noisy=0
 rhold_fn voutn sump 1g noisy=0
-ecm cm_servo 0 vol='v(xamp.vbn) + 10*((v(voutp) + v(voutn))/2 - v(vcm))'
+ecm cm_servo 0 vol='v(xamp.vbn) + 1000*((v(voutp) + v(voutn))/2 - v(vcm))'
 rhold_cm xamp.cmfb cm_servo 1g noisy=0
 .nodeset v(xswitch.xresa.x)={vdd*(1 - first_hold)} v(xswitch.xresb.x)={vdd*(1 - first_hold)}
+.nodeset v(xswitch.xqhb.x)=0 v(xswitch.xqlb.x)=0
+.option itl1=1000 gminsteps=100
 
 * probes across the tracking pair
 etrack_bp track_p 0 bsbp tbp 1

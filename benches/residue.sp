@@ -1,6 +1,7 @@
 residue: first hold from the opamp off, forced digits and one real decision
 * a digit is forced by swapping the references of one comparator, so the real comparators still decide it
 .param vin_case=0 hi_swap=0 lo_swap=0 trim_code=8
+.option klu
 .include cells/adc_core.sp
 
 * supplies and references
@@ -79,10 +80,10 @@ save voutp voutn p1 hi_a lo_a vdda inp_src inn_src
 let worst = 0
 let failed = 0
 * vin, hi_swap, lo_swap and the digit expected
-compose case_vin values 0 0 0.6 -0.6 0.16
+compose case_vin values 0 0 0.6 (-0.6) 0.16
 compose case_hi values 0 1 0 0 0
 compose case_lo values 1 0 0 0 0
-compose case_digit values -1 1 1 -1 1
+compose case_digit values (-1) 1 1 (-1) 1
 let index = 0
 while index < 5
   let this_vin = case_vin[index]

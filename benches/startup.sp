@@ -12,13 +12,10 @@ vpin ibias_test 0 0.9
 
 xdut bias_en test_bias trim3 trim2 trim1 trim0 ibias_test iout vdda 0 bias_gen
 
-* opamp bias input: diode load and the gates of its 10x mirror
+* the opamp's bias input as load, amplifier off
 vsense iout_load iout 0
-xload iout_load iout_load vload vload sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xcopy copy_drain iout_load vload vload sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 as=29 ad=29 ps=200.58 pd=200.58
-vcopy copy_drain 0 0.9
-vload vload 0 {vdd}
-cw_load iout_load 0 30f
+vvcm vcm 0 0.9
+xamp vcm vcm outp outn vcm iout_load 0 vdda 0 vdda 0 vdda vdda 0 opamp
 
 .control
 set num_threads=1

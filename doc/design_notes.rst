@@ -1,0 +1,61 @@
+Design notes
+============
+
+Each note gives a design failure met while the converter was built, its cause and its fix. Figures come
+from the runs named, all on the schematic.
+
+Residue stage and switch control
+--------------------------------
+
+**Sampling instant raced the controller.** As first planned, the level that moves pair A from the input to
+the opamp output fell on the clock edge that ends SAMPLE, in the same nanosecond as the early phase that
+defines the sampling instant. Whichever came first decided whether pair A sampled the input or the clamped
+output. The residue-mode levels are now retimed inside the core: RES_A is a latch open during P2 and RES_B a
+latch open during P1, and SAMPLE_IN falls on the falling edge of cycle 4. Each level then changes only in the
+middle of a phase, where it steers nothing, and the sampling instant is set by P2E alone.
+
+**Digit read while it was being cleared.** A digit latch is cleared while its pair tracks, so D1 was valid
+only during the first half of cycle 5, and a capture on the falling edge raced the clear. Each pair now has
+an output latch, open while the pair holds and closed while it tracks, and the controller reads that.
+
+**Pair B feedback capacitors needed no switch.** The feedback capacitor of pair B sits on the opamp output
+in every phase, tracking or holding, and during the lead the output is clamped to VCM, which also resets
+it. Its bottom plates are wired to the outputs, which removes two series resistances from the feedback loop.
+
+Bias generator
+--------------
+
+**No headroom for standard-Vt PMOS.** Their threshold is about 1.0 V (1.15 V at slow_cold), so the first
+beta multiplier had no headroom at 1.7 V. The core now uses low-Vt PMOS behind a standard-Vt supply switch.
+
+**Uneven trim steps.** Binary series segments gave steps of 4.1 to 5.9%, because the current goes as
+R^-1.9 over a 1.44 resistor span. A nested resistor network fitted to the simulated current against
+resistance now gives 4.7 to 5.4%.
+
+**Switch resistance comparable to a step.** A 420 ohm switch against 200 to 500 ohm steps moved the codes.
+Each step is now a fixed resistor with a switched shunt of 3 kohm or more.
+
+**Shared node names joined two circuits.** Internal nodes of the trim network and of the test mirror had
+the same names, which joined them and scrambled the codes. They were renamed.
+
+**Off current at 125 C.** Off current was 366 nA at fast_hot, 125 C, of which 327 nA leaked through the
+enable inverter's short PMOS, and a low-Vt PMOS whose gate was clamped to VDDA still saw 90 mV. The inverter
+PMOS and the supply switch were lengthened, and the gate node is clamped to the switched rail.
+
+**Ringing current sense.** Trapezoidal integration rang on the current-sense source and gave false
+start-up times of 308 and 1500 ns. The start-up and trim decks use the gear method.
+
+**Test mirror at 0.5 V.** The first cascode bias gave a test-mirror error of -1.07% with the pin at 0.5 V
+at fast_hot, 125 C. It was resized, and reads -0.55% there.
+
+**Supply sensitivity against start-up time.** A core PMOS of 1 um length gave 4% per 100 mV, and 2 um gave
+2% but a 190 ns start-up. The length is 1.5 um (2.3% per 100 mV at tt, 107 ns), and the trim network was
+refitted after each change.
+
+Benches
+-------
+
+**Noise operating point.** With the summing nodes held to VCM through 1 Gohm alone, the leakage of the off
+switches at 125 C moved them by 162 mV and the bench stopped on its 10 mV check. A servo on each node then
+held them, but it also overrode the opamp's differential loop at low frequency and the hold noise read
+1.37 mV. The hold resistors now end on a common-mode servo only, and the hold noise reads 322 uV.
