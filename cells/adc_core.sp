@@ -1,10 +1,10 @@
 .subckt adc_core_buf a y yb vdd vss
 xn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88 ; light load on the controller pin
-xp1 an a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 ; twice n
+xp1 an a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 ; twice n
 xn2 y an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; drives the block enables
-xp2 y an vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice n
+xp2 y an vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice n
 xn3 yb y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; complement
-xp3 yb y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice n
+xp3 yb y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice n
 cw_an an vss 5f
 .ends adc_core_buf
 

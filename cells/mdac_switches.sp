@@ -1,25 +1,25 @@
 .subckt mdac_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88 ; minimum logic
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 ; twice n for equal edges
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 ; high-vt, off leakage at fast_hot
 .ends mdac_inv
 
 .subckt mdac_drv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; 0.3 ns edge into 300 fF of switch gates
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; twice n
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; twice n
 .ends mdac_drv
 
 .subckt mdac_nand2 a b y vdd vss
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.15 ps=2.58 pd=1.3 ; stacked pair, twice the inverter
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.15 ps=2.58 pd=1.3 ; stacked pair
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 ; as the inverter
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 ; as the inverter
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 ; as the inverter
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18 ; as the inverter
 .ends mdac_nand2
 
 .subckt mdac_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88 ; as the inverter
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88 ; as the inverter
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.38 ps=5.78 pd=2.6 ; stacked pair, twice the inverter
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.38 ad=0.75 ps=2.6 pd=5.78 ; stacked pair
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.6 l=0.15 as=0.75 ad=0.38 ps=5.78 pd=2.6 ; stacked pair, twice the inverter
+xpb y b mid vdd sky130_fd_pr__pfet_01v8_hvt w=2.6 l=0.15 as=0.38 ad=0.75 ps=2.6 pd=5.78 ; stacked pair
 .ends mdac_nor2
 
 * low-vt transmission gates for mid-rail signals
@@ -51,7 +51,7 @@ xtfb xb enb x en vdd vss mdac_tgl
 
 .subckt mdac_tgl a en b enb vdd vss
 xn a en b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88 ; logic level pass gate
-xp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88 ; logic level pass gate
+xp a enb b vdd sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88 ; logic level pass gate
 .ends mdac_tgl
 
 * digit bit, set through its window, cleared while the pair tracks

@@ -59,3 +59,11 @@ Benches
 switches at 125 C moved them by 162 mV and the bench stopped on its 10 mV check. A servo on each node then
 held them, but it also overrode the opamp's differential loop at low frequency and the hold noise read
 1.37 mV. The hold resistors now end on a common-mode servo only, and the hold noise reads 322 uV.
+
+Core logic
+----------
+
+**Off current at fast_hot.** The first converter run at fast_hot read 24 uA between conversions, 1.94% of
+the mean current during a conversion, against 1%. Standard-Vt PMOS at 0.15 um leak about 150 nA/um at ff,
+125 C, and the switch logic and input buffers of the core used them throughout. Their PMOS are now high-Vt,
+as in the clock generator, and the off-state bench reads 0.36 uA at fast_hot.
