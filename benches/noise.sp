@@ -61,18 +61,31 @@ xcmplo cmpinp cmpinn refn refp vcm ct ctb ce ceb clp_free cln_free vdda 0 compar
 cw_ibias ibias 0 30f
 
 * operating point of the floating nodes
-* the noiseless 1 gohm holds of the summing nodes end on a common-mode servo, because at 125 c the leakage
-* of the off switches through 1 gohm alone moves them by more than 100 mV; the differential is left to the
-* opamp's own loop. the servo on the common-mode control node stands in for its switched capacitors' charge
-rhold_sp sump hold_cm 1g noisy=0
-rhold_sn sumn hold_cm 1g noisy=0
-ehold hold_cm 0 vol='v(vcm) + 1000*(v(vcm) - (v(sump) + v(sumn))/2)'
+* each floating node is held through a noiseless 1 gohm resistor whose far end is a common-mode servo. the
+* servos hold the operating point within microvolts, which 125 c leakage through 1 gohm alone does not, and
+* a 1 uhz low-pass takes them out of the noise analysis above a few hertz. the summing nodes' differential
+* is left to the opamp's own loop, through the resistors across the feedback capacitors
+ehold servo_sum 0 vol='0.9 + 1000*(v(vcm) - (v(sump) + v(sumn))/2)'
+rservo_sum servo_sum hold_sum 1g noisy=0
+cservo_sum hold_sum 0 160u
+ecm servo_cm 0 vol='0.6 + 1000*((v(voutp) + v(voutn))/2 - v(vcm))'
+rservo_cm servo_cm hold_cm 1g noisy=0
+cservo_cm hold_cm 0 160u
+rhold_sp sump hold_sum 1g noisy=0
+rhold_sn sumn hold_sum 1g noisy=0
 rhold_fp voutp sumn 1g noisy=0
 rhold_fn voutn sump 1g noisy=0
-ecm cm_servo 0 vol='v(xamp.vbn) + 1000*((v(voutp) + v(voutn))/2 - v(vcm))'
-rhold_cm xamp.cmfb cm_servo 1g noisy=0
-.nodeset v(xswitch.xresa.x)={vdd*(1 - first_hold)} v(xswitch.xresb.x)={vdd*(1 - first_hold)}
-.nodeset v(xswitch.xqhb.x)=0 v(xswitch.xqlb.x)=0
+rhold_cm xamp.cmfb hold_cm 1g noisy=0
+
+* latches that a switch state leaves holding are pulled into the state a conversion leaves them in, because
+* the operating point otherwise finds them metastable. each pull carries no current in that state
+vforce force_high 0 {vdd}
+rforce_res_a xswitch.xresa.x 0 {1k + (1 - first_hold)*1t} noisy=0
+rforce_res_b xswitch.xresb.x force_high {1k + first_hold*1t} noisy=0
+rforce_high_a xswitch.xdha.qb force_high {1k + (1 - first_hold)*1t} noisy=0
+rforce_low_a xswitch.xdlna.qb force_high {1k + (1 - first_hold)*1t} noisy=0
+rforce_out_high_b xswitch.xqhb.x 0 1k noisy=0
+rforce_out_low_b xswitch.xqlb.x 0 1k noisy=0
 .option itl1=1000 gminsteps=100
 
 * probes across the tracking pair
@@ -93,20 +106,18 @@ if out_error > 10m
   echo "Error: an output is more than 10 mV from its hold voltage"
 end
 noise v(track_d) vinp dec 20 1k 10g
-setplot noise2
-let hold_track_v2 = onoise_total^2
+set hold_noise = $&onoise_total
 
 alterparam first_hold=0
 reset
 op
 noise v(sample_d) vinp dec 20 1k 10g
-setplot noise4
-let sample_v2 = onoise_total^2
+set sample_noise = $&onoise_total
 
 * the first residue refers to the input divided by 2, the later ones by 4, 8 and so on
-let input_uvrms = 1e6*sqrt(noise4.sample_v2 + noise2.hold_track_v2/4*4/3)
-let sample_uvrms = 1e6*sqrt(noise4.sample_v2)
-let hold_uvrms = 1e6*sqrt(noise2.hold_track_v2)
+let sample_uvrms = 1e6*$sample_noise
+let hold_uvrms = 1e6*$hold_noise
+let input_uvrms = sqrt(sample_uvrms^2 + hold_uvrms^2/4*4/3)
 print input_uvrms sample_uvrms hold_uvrms
 .endc
 .end

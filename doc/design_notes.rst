@@ -52,6 +52,68 @@ at fast_hot, 125 C. It was resized, and reads -0.55% there.
 2% but a 190 ns start-up. The length is 1.5 um (2.3% per 100 mV at tt, 107 ns), and the trim network was
 refitted after each change.
 
+Opamp
+-----
+
+**Simple boosters did not fit the voltages.** The PMOS-cascode booster senses about 1.5 V and drives 0.4 to
+1 V, which a five-transistor amplifier cannot do. Both boosters are folded cascodes.
+
+**Clamps stored charge injection.** With AMP_EN on the hold edge, the summing-node clamps were still on
+while the hold switches kicked the summing nodes, and the hold bench read 53 mV of error. In the core the
+summing-node clamps release with AMP_EN at the start of cycle 5, about 4 ns before P1 connects pair A, and
+the residue bench reads 0.04 mV at tt.
+
+**Slow power-on.** The boosters slewed large cascode gates and long mirror gates from the rails with 18 uA,
+which took over 15 ns. Smaller cascodes, short mirrors and 36 uA booster tails bring it to 11.4 ns at tt,
+still longer than the 8 ns of the plan (see the opamp_power_on row). The residue settles 18 ns before it is
+read.
+
+**Tail switch kicked the bias line.** With the series switch below the tail device, switching coupled into
+the bias node. The series switches now sit on the drain side of the tail and source devices.
+
+**Replicas off by 7 to 27%.** ngspice picks a model bin from the total width, so a single 4 um replica did
+not match the multi-finger devices. Every replica and its mirror now use at least 7 um with the same finger
+width, which leaves about 1 mV of common-mode offset.
+
+**Common-mode dip at power-on.** The sinks and the input pair release gate charge as they leave triode, and
+the outputs dipped 50 to 70 mV. The CMFB now controls all of the sinks, and small MIM capacitors couple
+AMP_ENB into the CMFB control node and AMP_EN into the summing nodes. The dip is now -22 to +15 mV.
+
+**Booster loop margin of 14 degrees.** The booster crossing at 600 MHz was above its own fold pole at
+450 MHz. A lower booster gm, a wider booster cascode and 50 fF at its output give 49 to 56 degrees.
+
+**Gain of 83.5 dB at fast_hot.** The 0.15 um PMOS cascode had an intrinsic gain of 7.5 and the PMOS source
+sat at the edge of triode. A 0.2 um cascode, larger sources, a 0.3 um input and a longer booster mirror give
+87.3 dB.
+
+**Opamp off current.** Standard-Vt PMOS switches at 0.15 um and the low-Vt PMOS bias legs leaked 1 uA at
+fast_hot. The switches are 0.35 um long and one auxiliary bias leg was removed, which gives 0.22 uA.
+
+Comparator and clock generator
+------------------------------
+
+**Threshold 10 mV low.** The latch fired while the bottom plates were still moving to VCM, and the reference
+branch was the slower one, so the threshold read 139.6 mV. The bottom plates now switch one and two
+inverters after CT, CE comes 0.5 to 0.8 ns later, and each reference VCM switch is sized 1.5/4 of the input
+one for its fourfold larger step. The error without mismatch is about 0.1 mV.
+
+**Leakage while gated.** Standard PMOS at 0.15 um made the gated clock generator draw 28 uA at fast_hot.
+High-Vt PMOS throughout its logic bring this to 87 nA.
+
+**Gap of 2.9 to 6.9 ns.** High-Vt PMOS charging MIM delay capacitors were too weak at slow_cold. The delay
+stages are long-channel NMOS discharging MIM capacitors from sharp edges, and the gap is 1.74 to 4.41 ns
+over all the crossings tried.
+
+**Short early lead at ff, -40 C, 1.9 V.** The lead was 0.51 ns. Its capacitor went from 30 to 42 fF, for
+0.65 ns.
+
+**Latch stall at slow_cold.** Vtn plus |Vtp| nearly equals VDDA there, and the latch sat near 0.7 V for
+about 2 ns. Low-Vt cross-coupled pairs resolve in about 0.6 ns.
+
+**Weak low-Vt switches at mid-rail.** A minimum low-Vt NMOS reaches 210 kohm at 0.9 V at slow_cold through
+body effect. The top-plate and input switches were widened, and the bottom-plate timing is taken from CT so
+the top plates always open first.
+
 Benches
 -------
 
