@@ -61,7 +61,7 @@ First review
      - medium
      - One digit latch for each pair, and an output latch for the controller (see case 1 of the second
        review), read half a cycle inside its validity.
-     - converter bench; the timing of the flow is not built yet
+     - capture bench and its row capture_margin; the timing of the flow is not built yet
    * - R7
      - A late decision leaves the previous digit on the reference switches, and kicks the summing node
        0.54 V the wrong way.
@@ -114,13 +114,17 @@ Second review
      - high
      - Each pair has an output latch that is open while the pair holds and closed while it tracks. The
        controller reads it, and a digit stays readable from early in its hold phase to early in the next.
-     - converter bench; the flow's input delays are not built yet
+     - capture bench and its row capture_margin. At tt (``signoff sim signoff/adc.toml capture --corner
+       tt``, schematic) the read lies 44.9 ns after D1 is valid and 54.9 ns before it changes, while the
+       digit latch clears 4.6 ns after the read. The flow's input delays are not built yet.
    * - 2
      - A START pulse in cycles 1 to 19 has no defined result, and a host that answers DONE with a pulse
        can wait forever or convert too fast.
      - medium
      - A START seen during cycles 1 to 19 is remembered and starts a conversion at cycle 20.
-     - the controller; the case in the logic bench is not built yet
+     - the controller. One throwaway Icarus run, not kept, showed a pulse in cycle 11 starting the next
+       conversion 20 cycles after the first, and a held START converting every 20 cycles. The case in the
+       logic bench is not built yet.
    * - 3
      - Every binding row passes with an off current that stops power scaling near 10 kS/s.
      - medium
