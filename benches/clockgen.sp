@@ -168,9 +168,11 @@ meas tran first_p2 when v(p2)=$&half rise=1
 meas tran last_clk_rise when v(clk)=$&half rise=6
 meas tran last_p2_fall when v(p2)=$&half fall=4
 
-* decisions at 10 mV past each threshold, two per input case
+* decisions at 10 mV past each threshold, two per input case; the last one follows the last phase
 let decision_max = 0
 let path_max = 0
+let slack_min = 1
+let phases = v(p1) + v(p2)
 let j = 1
 repeat 8
   meas tran ce_edge when v(ce)=$&half rise=$&j
@@ -193,6 +195,10 @@ repeat 8
   end
   let decision_max = max(decision_max, out_edge - ce_edge)
   let path_max = max(path_max, drive_edge - ce_edge)
+  if j < 8
+    meas tran next_phase when phases=$&half rise=1 from=$&from_ce
+    let slack_min = min(slack_min, next_phase - drive_edge)
+  end
   let j = j + 1
 end
 
@@ -202,7 +208,7 @@ let early_ns = 1e9*early_min
 let early_rise_skew_ns = 1e9*rise_skew
 let decision_ns = 1e9*decision_max
 let decision_path_ns = 1e9*path_max
-let margin_ns = gap_ns - decision_path_ns
+let margin_ns = 1e9*slack_min
 let clock_gated_na = -1e9*clock_current
 let comparators_gated_na = -1e9*comparator_current
 let clock_running_ua = -1e6*clock_running

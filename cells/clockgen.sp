@@ -127,9 +127,10 @@ xchold2d hold_2_d VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, gap 1.5 ns or 
 xhold2e hold_2_d hold_2_e VDDA VSS clockgen_inv ; minimum, squares the edge
 xhold2f hold_2_e hold_2 VDDA VSS clockgen_inv ; minimum
 
-* comparator track clock, high while either early phase is high
-xctn early_1 early_2 ct_n VDDA VSS clockgen_nor2 wn=1 wp=4 ; same gate as early predrivers
-xcti ct_n ct_int VDDA VSS clockgen_inv wn=0.6 wp=1.2 ; fanout 5
+* comparator track clock, high while either phase is high
+* it follows the late phases, not the early ones: the comparators' bottom plates kick their input node when
+* they let go, and that kick must come after the mdac top plates have opened on the early phase
+xcti p1_n p2_n ct_int VDDA VSS clockgen_nand2 wn=1 wp=1.2 ; fanout 5
 xctb ct_int CTB VDDA VSS clockgen_inv wn=1 wp=2 ; two comparators and wire
 xcta ct_int ct_int_b VDDA VSS clockgen_inv wn=0.6 wp=1.2 ; fanout 4
 xct ct_int_b CT VDDA VSS clockgen_inv wn=1 wp=2 ; two comparators and wire

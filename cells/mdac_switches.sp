@@ -28,6 +28,11 @@ xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; shortest low-vt p with a model
 .ends mdac_tg
 
+.subckt mdac_tgt a b en enb vdd vss
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; small channel charge, its split follows the signal
+xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 4 kohm with n at slow_cold, 1 pF in 10 time constants of a phase
+.ends mdac_tgt
+
 .subckt mdac_tgs a b en enb vdd vss
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; about 1.5 kohm at slow_cold, comparator mux
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; pairs with n
@@ -168,9 +173,11 @@ xmuxop VOUTP CMPINP SELDB SELD VDDA VSS mdac_tgs
 xmuxon VOUTN CMPINN SELDB SELD VDDA VSS mdac_tgs
 
 * pair a switches
-* the top plate of the p side feeds the inverting input of the p output
-xsatp TAP VCM TOPA TOPAB VDDA VSS mdac_tg
-xsatn TAN VCM TOPA TOPAB VDDA VSS mdac_tg
+* the top plate of the p side feeds the inverting input of the p output. the top-plate switches are small,
+* because the share of their channel charge that stays on the top plate follows the bottom-plate switches'
+* resistance, and so the signal
+xsatp TAP VCM TOPA TOPAB VDDA VSS mdac_tgt
+xsatn TAN VCM TOPA TOPAB VDDA VSS mdac_tgt
 xsasp TAP SUMN HOLDA HOLDAB VDDA VSS mdac_tg
 xsasn TAN SUMP HOLDA HOLDAB VDDA VSS mdac_tg
 xsaisp BSAP VINP INA INAB VDDA VSS mdac_tg
@@ -189,8 +196,8 @@ xsarmp BSAP VCM RMA RMAB VDDA VSS mdac_tg
 xsarmn BSAN VCM RMA RMAB VDDA VSS mdac_tg
 
 * pair b switches
-xsbtp TBP VCM TOPB TOPBB VDDA VSS mdac_tg
-xsbtn TBN VCM TOPB TOPBB VDDA VSS mdac_tg
+xsbtp TBP VCM TOPB TOPBB VDDA VSS mdac_tgt
+xsbtn TBN VCM TOPB TOPBB VDDA VSS mdac_tgt
 xsbsp TBP SUMN HOLDB HOLDBB VDDA VSS mdac_tg
 xsbsn TBN SUMP HOLDB HOLDBB VDDA VSS mdac_tg
 xsbosp BSBP VOUTP OUTSB OUTSBB VDDA VSS mdac_tg

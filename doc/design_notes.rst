@@ -22,6 +22,22 @@ an output latch, open while the pair holds and closed while it tracks, and the c
 in every phase, tracking or holding, and during the lead the output is clamped to VCM, which also resets
 it. Its bottom plates are wired to the outputs, which removes two series resistances from the feedback loop.
 
+**Top-plate switch charge followed the signal.** With a 10/0.15 and 20/0.35 low-Vt gate as top-plate
+switch, the residue bench at tt read 0.35 to 0.43 mV with 0.6 V at the input and 0.06 to 0.09 mV with 0 V.
+The differential charge on the top plates moved by 340 uV pF while that switch turned off. The top plates
+sit at VCM, but the share of the channel charge that stays on them follows the resistance of the
+bottom-plate switches, which differs at 1.2 V and at 0.6 V. The top-plate switches are now 2/0.15 and 4/0.35
+(about 4 kohm at slow_cold, still ten time constants of 1 pF in one phase), and the same run moves the
+charge by 3.4 uV pF.
+
+**Comparator kick at the sampling instant.** The comparators tracked on the early phases and let go of
+their bottom plates one or two inverters later, 0.1 ns before the PMOS half of pair A's top-plate switch
+was off, and kicked VINP by up to 6 mV. Their track clock now follows the late phases, so the kick comes
+about 1 ns after the MDAC top plates open. Each decision still reaches its reference switch driver 1.1 to
+1.8 ns before the next phase (clockgen bench), a margin that the bench now measures from the driven digit
+to the next phase rather than as the gap less the decision path, which ignored where in the gap the
+strobe starts.
+
 Bias generator
 --------------
 
