@@ -3,24 +3,38 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := converter residue noise comparator trim offstate startup
 
-.PHONY: all rtl test signoff pending $(BENCHES) clean
+.PHONY: all rtl layout test signoff crossings pending $(BENCHES) clean
 
-all: rtl
+all: rtl layout
 
-rtl: build/rtl/adc_ctrl.vvp
+rtl: build/rtl/adc_ctrl.vvp build/rtl/adc_ctrl.so
 
 build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv benches/adc_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# the converter bench's controller, verilated for d_cosim
+build/rtl/adc_ctrl.so: benches/adc_ctrl.vlt benches/adc_ctrl_cosim.sv rtl/adc_ctrl.sv
+	rm -rf build/rtl/verilated
+	mkdir -p build/rtl/verilated
+	cd build/rtl/verilated && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
+	mv build/rtl/verilated/.so $@
+
+layout:
+	$(PYTHON) layout/core_layout.py build/gds
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings, outside the sign-off; writes doc/crossings.rst
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py
 
 pending:
 	@cat signoff/pending

@@ -1,7 +1,8 @@
 capture: the read window of pair a's output latch around the controller's falling-edge read
-.param vin_case=0.45 trim_code=8
+.param vin_case=0.45
 .option klu
 .include cells/adc_core.sp
+.include benches/trim_code.inc
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -25,10 +26,6 @@ vbias bias_c 0 pwl(0 0 5.3n 0 5.5n {vdd})
 vclken clk_en_c 0 pwl(0 0 5.3n 0 5.5n {vdd})
 vsmp sample_c 0 pwl(0 0 55.3n 0 55.5n {vdd} 455.3n {vdd} 455.5n 0)
 vamp amp_c 0 pwl(0 0 505.3n 0 505.5n {vdd})
-vtrim3 trim3 0 {vdd*floor(trim_code/8)}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vtrim0 trim0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
 vtest test_bias 0 0
 vibt ibias_test 0 0.9
 

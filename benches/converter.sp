@@ -1,7 +1,8 @@
 converter: one dc input converted from the off state, controller in d_cosim
-.param vin_diff=0.01 trim_code=8
+.param vin_diff=0.01
 .option klu
 .include cells/adc_core.sp
+.include benches/trim_code.inc
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -18,15 +19,11 @@ vinn inn_src 0 {0.9 - vin_diff/2}
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* clock, reset, start and trim from the host
+* clock, reset and start from the host
 vclk clk_src 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 20n 0 20.5n {vdd})
 vstart start 0 pwl(0 0 110n 0 110.5n {vdd} 170n {vdd} 170.5n 0)
-vtrim3 trim3 0 {vdd*floor(trim_code/8)}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vtrim0 trim0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
 vtest test_bias 0 0
 vibt ibias_test 0 0.9
 
@@ -35,6 +32,7 @@ xcore inp inn refp refn vcm ibias_test clk trim3 trim2 trim1 trim0 test_bias
 + bias_en amp_en clk_en sample_in hi_a lo_a hi_b lo_b vdda 0 adc_core
 
 * controller
+* verilated, because the trim search runs analyses before the conversion and icarus runs only once a process
 aadc [clk rst_n start hi_a lo_a hi_b lo_b] [d_clk d_rst_n d_start d_hi_a d_lo_a d_hi_b d_lo_b] to_logic
 actl [d_clk d_rst_n d_start d_hi_a d_lo_a d_hi_b d_lo_b]
 + [d_bias_en d_amp_en d_clk_en d_sample_in d_done d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0]
@@ -44,7 +42,7 @@ adac [d_bias_en d_amp_en d_clk_en d_sample_in d_done d_dout9 d_dout8 d_dout7 d_d
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
 * clock to output of the controller's flip-flops
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=0.3n
+.model controller d_cosim simulation="$ROOT/build/rtl/adc_ctrl.so" delay=0.3n
 
 * controller pins as routed
 cw_bias bias_en 0 20f
@@ -55,7 +53,7 @@ cw_smp sample_in 0 20f
 .control
 save vdda#branch vrefp#branch vrefn#branch vvcm#branch refp refn vcm vdda done
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 inp_src inn_src
-tran 0.05n 2160n 0 0.2n
+tran 0.05n 1460n 0 0.2n
 
 * waveforms for the figures, which scripts/converter_figures.py takes from the run folder
 set wr_singlescale

@@ -1,4 +1,5 @@
 opamp loop gains in the hold configuration: main loop, boost loops and common-mode loop
+.include benches/trim_code.inc
 
 * supplies and pins
 vamp vdda 0 {vdd}
@@ -8,11 +9,10 @@ xccm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 vref_source ref_pin 0 0.9
 rref ref_pin ref 50
 xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-vtrim3 trim3 0 {vdd}
-vtrim_low trim_low 0 0
 vtest_pin ibias_test 0 0.9
-xbias_main on trim_low trim3 trim_low trim_low trim_low ibias_test bias_main vdda 0 bias_gen
-xbias_amp on trim_low trim3 trim_low trim_low trim_low ibias_test bias_amp vdda 0 bias_gen
+vtest_off test_off 0 0
+xbias_main on test_off trim3 trim2 trim1 trim0 ibias_test bias_main vdda 0 bias_gen
+xbias_amp on test_off trim3 trim2 trim1 trim0 ibias_test bias_amp vdda 0 bias_gen
 
 * static hold state
 von on 0 {vdd}
@@ -57,10 +57,13 @@ cw_outn outn 0 50f
 .ends hold_load
 
 * main loop opened at the opamp inputs
-xmain gatep gaten mainp mainn vcm bias_main on off on off off on vdda 0 opamp
+xmain gatep gaten mainp mainn vcm bias_main on on off on off off on vdda 0 opamp
 xmainload mainsump mainsumn mainp mainn ref vcm on off vdda hold_load
-lmaindcp mainp mainsumn 1e12
-lmaindcn mainn mainsump 1e12
+* a dc offset in each feedback path sets the outputs swing apart, so the gain is also read at the ends of the range
+lmaindcp mainp swingp 1e12
+vswingp swingp mainsumn dc 0
+lmaindcn mainn swingn 1e12
+vswingn swingn mainsump dc 0
 lbreakp mainsump gatep 1e9
 lbreakn mainsumn gaten 1e9
 cinjectp gatep injectp 1
@@ -69,7 +72,7 @@ vinjectp injectp 0 dc 0 ac 0.5
 vinjectn injectn 0 dc 0 ac -0.5
 
 * inner loops closed, with shunt injections and kill capacitors
-xamp sump sumn outp outn vcm bias_amp on off on off off on vdda 0 opamp
+xamp sump sumn outp outn vcm bias_amp on on off on off off on vdda 0 opamp
 xampload sump sumn outp outn ref vcm on off vdda hold_load
 lampdcp outp sumn 1e12
 lampdcn outn sump 1e12
@@ -89,11 +92,16 @@ lholdamp xamp.cmfb hold 1e9
 vhold hold 0 dc 0.7
 
 .control
+* the ac runs use klu, whose pivoting keeps the 1e12 H and 1 F break elements from adding
+* numerical noise to the loop gain; the operating points use the default solver, which
+* converges at slow_cold where klu does not
 set num_threads=1
 setplot const
 let loop_closed = 0
 let boost_p_margin = 0
 let boost_n_margin = 0
+let gain_min = 0
+let swing_out = 0
 
 * operating point: bisect the common-mode control voltage
 let low = 0.2
@@ -102,6 +110,7 @@ let step = 0
 while step < 30
   let middle = (low + high)/2
   alter vhold dc = const.middle
+  option sparse
   op
   if v(outp) > 0.9
     let const.low = const.middle
@@ -114,6 +123,7 @@ let output_cm = v(outp)
 echo output_cm_v = $&output_cm
 
 * main loop broken with the large L and large C
+option klu
 ac dec 40 1 20g
 let loop = -(v(mainsump) - v(mainsumn))/(v(gatep) - v(gaten))
 let loop_db = db(loop)
@@ -121,6 +131,7 @@ let loop_phase = 180/pi*cph(loop)
 let gain = (v(mainp) - v(mainn))/(v(gatep) - v(gaten))
 let gain_mag = db(gain)
 meas ac gain_db find gain_mag at=10
+let const.gain_min = gain_db
 meas ac ugf_hz when gain_mag=0
 meas ac gain_10meg_db find gain_mag at=10e6
 meas ac loop_crossover_hz when loop_db=0
@@ -132,14 +143,65 @@ echo ugf_mhz = $&ugf_mhz
 let gbw_mhz = 10*10^(gain_10meg_db/20)
 echo gbw_mhz = $&gbw_mhz
 
+* dc gain with the outputs 0.3 v either side of the common mode; the circuit is symmetric, so one sign serves
+alter vswingp dc = -0.3
+alter vswingn dc = 0.3
+let const.low = 0.2
+let const.high = 1.2
+let const.step = 0
+while const.step < 30
+  let const.middle = (const.low + const.high)/2
+  alter vhold dc = const.middle
+  option sparse
+  op
+  if (v(mainp) + v(mainn))/2 > 0.9
+    let const.low = const.middle
+  else
+    let const.high = const.middle
+  end
+  let const.step = const.step + 1
+end
+let const.swing_out = v(mainp) - v(mainn)
+echo output_swing_v = $&const.swing_out
+option klu
+ac dec 40 1 20g
+let gain_swing = db((v(mainp) - v(mainn))/(v(gatep) - v(gaten)))
+meas ac gain_swing_db find gain_swing at=10
+if gain_swing_db < const.gain_min
+  let const.gain_min = gain_swing_db
+end
+let gain_min_db = const.gain_min
+echo gain_min_db = $&gain_min_db
+
+* back to the common mode for the inner loops
+alter vswingp dc = 0
+alter vswingn dc = 0
+let const.low = 0.2
+let const.high = 1.2
+let const.step = 0
+while const.step < 30
+  let const.middle = (const.low + const.high)/2
+  alter vhold dc = const.middle
+  option sparse
+  op
+  if v(outp) > 0.9
+    let const.low = const.middle
+  else
+    let const.high = const.middle
+  end
+  let const.step = const.step + 1
+end
+
 * inner loops from the node impedance with the loop closed and with its gain stage shorted
 * (the loop gain is z_dead/z_closed - 1); the boost loops are killed at the folding nodes of
 * their own booster, the common-mode loop at the control node
 alter iboostp ac = 1
+option klu
 ac dec 40 1 20g
 let const.loop_closed = v(xamp.fold_p)
 alter ckillp1 = 1
 alter ckillp2 = 1
+option klu
 ac dec 40 1 20g
 let boostp = v(xamp.fold_p)/const.loop_closed - 1
 let boostp_db = db(boostp)
@@ -153,10 +215,12 @@ alter ckillp2 = 1e-18
 alter iboostp ac = 0
 
 alter iboostn ac = 1
+option klu
 ac dec 40 1 20g
 let const.loop_closed = v(xamp.sink_p)
 alter ckilln1 = 1
 alter ckilln2 = 1
+option klu
 ac dec 40 1 20g
 let boostn = v(xamp.sink_p)/const.loop_closed - 1
 let boostn_db = db(boostn)
@@ -171,9 +235,11 @@ alter iboostn ac = 0
 
 alter icmp ac = 1
 alter icmn ac = 1
+option klu
 ac dec 40 1 20g
 let const.loop_closed = v(outp) + v(outn)
 alter ckillcm = 1
+option klu
 ac dec 40 1 20g
 let cmloop = (v(outp) + v(outn))/const.loop_closed - 1
 let cmloop_db = db(cmloop)

@@ -1,7 +1,8 @@
 noise: input-referred noise from .noise of the hold and of the input sampling
 * ngspice has no periodic noise analysis: the figure is an estimate from two .noise runs at fixed switch states
-.param trim_code=8 first_hold=1
+.param first_hold=1
 .include cells/adc_core.sp
+.include benches/trim_code.inc
 
 vdda vdda 0 {vdd}
 vrefp refp_src 0 1.2
@@ -41,16 +42,12 @@ vct ct 0 {vdd}
 vctb ctb 0 0
 vce ce 0 0
 vceb ceb 0 {vdd}
-vtrim3 trim3 0 {vdd*floor(trim_code/8)}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vtrim0 trim0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
 vtest test_bias 0 0
 vibt ibias_test 0 0.9
 
 * the stage
 xbias bias_en test_bias trim3 trim2 trim1 trim0 ibias_test ibias vdda 0 bias_gen
-xamp sump sumn voutp voutn vcm ibias amp_en amp_enb p1 p1b p2 p2b vdda 0 opamp
+xamp sump sumn voutp voutn vcm ibias bias_en amp_en amp_enb p1 p1b p2 p2b vdda 0 opamp
 xcaps tap tan tbp tbn bsap bfap bsan bfan bsbp voutp bsbn voutn 0 cap_pairs
 xswitch inp inn voutp voutn sump sumn refp refn vcm
 + tap tan tbp tbn bsap bfap bsan bfan bsbp bsbn cmpinp cmpinn
@@ -86,7 +83,6 @@ rforce_high_a xswitch.xdha.qb force_high {1k + (1 - first_hold)*1t} noisy=0
 rforce_low_a xswitch.xdlna.qb force_high {1k + (1 - first_hold)*1t} noisy=0
 rforce_out_high_b xswitch.xqhb.x 0 1k noisy=0
 rforce_out_low_b xswitch.xqlb.x 0 1k noisy=0
-.option itl1=1000 gminsteps=100
 
 * probes across the tracking pair
 etrack_bp track_p 0 bsbp tbp 1

@@ -1,4 +1,5 @@
 opamp hold phase from power-off, flip-around mdac with forced digit
+.include benches/trim_code.inc
 
 * supplies and pins
 vamp vdda_amp 0 {vdd}
@@ -13,12 +14,11 @@ vrefn_source vrefn_pin 0 0.6
 rrefn vrefn_pin vrefn 50
 xcrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* bias generator at the nominal code, on 400 ns before AMP_EN
+* bias generator, on 428 ns before AMP_EN, a little more than the bias lead
 vbias_en bias_en 0 pwl(0 0 10n 0 10.2n {vdd})
-vtrim3 trim3 0 {vdd}
-vtrim_low trim_low 0 0
+vtest_off test_off 0 0
 vtest_pin ibias_test 0 0.9
-xbias bias_en trim_low trim3 trim_low trim_low trim_low ibias_test ibias vdda 0 bias_gen
+xbias bias_en test_off trim3 trim2 trim1 trim0 ibias_test ibias vdda 0 bias_gen
 
 * differential input
 vinp_source inp_pin 0 0.9
@@ -44,7 +44,7 @@ von on 0 {vdd}
 voff off 0 0
 
 * opamp
-xamp sump sumn outp outn vcm ibias amp_en amp_enb p1 p1b p2 p2b vdda_amp 0 opamp
+xamp sump sumn outp outn vcm ibias bias_en amp_en amp_enb p1 p1b p2 p2b vdda_amp 0 opamp
 
 * p side: summing node sumn, output outp
 xcfp outbp sumn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -1,8 +1,9 @@
 residue: first hold from the opamp off, forced digits and one real decision
 * a digit is forced by swapping the references of one comparator, so the real comparators still decide it
-.param vin_case=0 hi_swap=0 lo_swap=0 trim_code=8
+.param vin_case=0 hi_swap=0 lo_swap=0
 .option klu
 .include cells/adc_core.sp
+.include benches/trim_code.inc
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -43,10 +44,6 @@ vbias bias_c 0 pwl(0 0 5.3n 0 5.5n {vdd})
 vclken clk_en_c 0 pwl(0 0 5.3n 0 5.5n {vdd})
 vsmp sample_c 0 pwl(0 0 55.3n 0 55.5n {vdd} 455.3n {vdd} 455.5n 0)
 vamp amp_c 0 pwl(0 0 505.3n 0 505.5n {vdd})
-vtrim3 trim3 0 {vdd*floor(trim_code/8)}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vtrim0 trim0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
 vtest test_bias 0 0
 vibt ibias_test 0 0.9
 
@@ -57,7 +54,7 @@ xbclk clk_en_c clk_en clk_enb vdda 0 adc_core_buf
 xbsmp sample_c sample_in sample_inb vdda 0 adc_core_buf
 xbias bias_en test_bias trim3 trim2 trim1 trim0 ibias_test ibias vdda 0 bias_gen
 xclock clk clk_en p1 p1b p2 p2b p1e p1eb p2e p2eb cka ckb ct ctb ce ceb vdda 0 clockgen
-xamp sump sumn voutp voutn vcm ibias amp_en amp_enb p1 p1b p2 p2b vdda 0 opamp
+xamp sump sumn voutp voutn vcm ibias bias_en amp_en amp_enb p1 p1b p2 p2b vdda 0 opamp
 xcaps tap tan tbp tbn bsap bfap bsan bfan bsbp voutp bsbn voutn 0 cap_pairs
 xswitch inp inn voutp voutn sump sumn refp refn vcm
 + tap tan tbp tbn bsap bfap bsan bfan bsbp bsbn cmpinp cmpinn
@@ -76,8 +73,9 @@ cw_hib hi_b 0 20f
 cw_lob lo_b 0 20f
 
 .control
-save voutp voutn p1 hi_a lo_a vdda inp_src inn_src
+save voutp voutn p1 hi_a lo_a vdda inp_src inn_src tbp tbn bsbp bsbn xswitch.topb
 let worst = 0
+let worst_stored = 0
 let failed = 0
 * vin, hi_swap, lo_swap and the digit expected
 compose case_vin values 0 0 0.6 (-0.6) 0.16
@@ -93,7 +91,7 @@ while index < 5
   alterparam hi_swap = $&this_hi
   alterparam lo_swap = $&this_lo
   reset
-  tran 0.05n 560n 0 0.2n
+  tran 0.05n 565n 0 0.2n
   meas tran hold_start when v(p1)=0.9 rise=6
   let read_at = hold_start + 40e-9
   let vout_diff = v(voutp) - v(voutn)
@@ -115,12 +113,28 @@ while index < 5
   if error_case > worst
     let worst = error_case
   end
+
+  * charge that pair b keeps on its capacitors when its top plates open at the end of the hold. it is read
+  * once the top-plate gate is below a tenth of the supply, before the end of pair a's hold moves the
+  * output. cs and cf are drawn equal, so each side is the mean of both bottom plates less the top
+  let gate_off = supply/10
+  meas tran sample_at when v(xswitch.topb)=$&gate_off fall=1 td=$&hold_start
+  let stored_p = (v(bsbp) + v(voutp))/2 - v(tbp)
+  let stored_n = (v(bsbn) + v(voutn))/2 - v(tbn)
+  let stored_diff = stored_p - stored_n
+  meas tran stored find stored_diff at=$&sample_at
+  let stored_case = 1000*abs(stored - (2*vid - digit*0.6))
+  echo "case $&index: pair b stores $&stored V, error $&stored_case mV"
+  if stored_case > worst_stored
+    let worst_stored = stored_case
+  end
   let index = index + 1
 end
 if failed > 0
   echo "Error: a forced digit was not taken"
 end
 let error_mv = worst
-print error_mv
+let stored_error_mv = worst_stored
+print error_mv stored_error_mv
 .endc
 .end

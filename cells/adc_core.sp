@@ -28,7 +28,7 @@ xbias BIAS_EN TEST_BIAS TRIM3 TRIM2 TRIM1 TRIM0 IBIAS_TEST IBIAS VDDA VSS bias_g
 xclock CLK CLK_EN P1 P1B P2 P2B P1E P1EB P2E P2EB CKA CKB CT CTB CE CEB VDDA VSS clockgen
 
 * residue stage
-xamp SUMP SUMN VOUTP VOUTN VCM IBIAS AMP_EN AMP_ENB P1 P1B P2 P2B VDDA VSS opamp
+xamp SUMP SUMN VOUTP VOUTN VCM IBIAS BIAS_EN AMP_EN AMP_ENB P1 P1B P2 P2B VDDA VSS opamp
 xcaps TAP TAN TBP TBN BSAP BFAP BSAN BFAN BSBP VOUTP BSBN VOUTN VSS cap_pairs
 xswitch VINP VINN VOUTP VOUTN SUMP SUMN VREFP VREFN VCM
 + TAP TAN TBP TBN BSAP BFAP BSAN BFAN BSBP BSBN CMPINP CMPINN

@@ -29,8 +29,8 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd
 .ends mdac_tg
 
 .subckt mdac_tgt a b en enb vdd vss
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; small channel charge, its split follows the signal
-xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 4 kohm with n at slow_cold, 1 pF in 10 time constants of a phase
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; small channel charge, its split follows the signal
+xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 3.9 kohm with n at slow_cold, ten time constants of 1 pF in a phase
 .ends mdac_tgt
 
 .subckt mdac_tgs a b en enb vdd vss

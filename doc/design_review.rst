@@ -32,7 +32,7 @@ First review
      - high
      - Every mid-rail switch is a low-Vt transmission gate (nfet_01v8_lvt 10/0.15 with pfet_01v8_lvt
        20/0.35), and pair A tracks the input for the whole bias lead.
-     - switch bench and its row switch_on_resistance at every corner
+     - switch bench and its rows switch_on_resistance and top_plate_switch_resistance at every corner
    * - R3
      - In the hold the summing nodes and the common-mode control node touch only capacitors and off
        switches, so .noise runs at an operating point set by leakage, with the outputs possibly at a rail.
@@ -54,7 +54,8 @@ First review
      - medium
      - Both plates of pair B are held at VCM during the lead: pair B tracks the opamp outputs, which are
        clamped to VCM while the opamp is off, with its top plates on VCM.
-     - converter and residue benches (pair B starts from its reset state)
+     - converter and residue benches (pair B starts from its reset state). The residue bench also reads the
+       charge that pair B keeps when its top plates open at the end of the first hold (residue_stored_error)
    * - R6
      - A digit captured on the edge that ends its phase has only the clock-generator and latch delay as hold
        margin, which d_cosim cannot show.
@@ -75,7 +76,8 @@ First review
      - medium
      - Geometric 5% steps over a span of 2.08, a fifth reading that keeps the nearer of the two bracketing
        codes, and a cascoded test mirror.
-     - trim bench and the tests of the trim procedure
+     - trim bench and the tests of the trim procedure. Every bench that uses the bias generator runs the code
+       that the same search finds at 27 C in its own run
    * - R9
      - The CPU time of the sign-off was budgeted for one run and not for the total of all benches, corners
        and samples.
@@ -94,7 +96,7 @@ First review
      - The 1% off-current row allows 17 uA, ten times the conversion power at 1 kS/s.
      - medium
      - A design target of 0.15 uA at typical, held by a row of the project's own.
-     - offstate bench and its row off_current_typical
+     - offstate bench and its row off_current_typical, read 1 ms after a conversion
 
 Second review
 -------------
@@ -129,4 +131,81 @@ Second review
      - Every binding row passes with an off current that stops power scaling near 10 kS/s.
      - medium
      - A row of the project's own holds the off current at 0.15 uA at tt, 27 C.
-     - offstate bench and its row off_current_typical
+     - offstate bench and its row off_current_typical, read 1 ms after a conversion
+
+Netlist review
+--------------
+
+The netlists and the logs of a full sign-off of the first converter were read again, with a few runs of the
+benches. Each finding is repaired, and the last column names the run, row or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At 125 C the boosters ran out of headroom. The NMOS-cascode booster's PMOS mirror (6/3) had 0.8 V
+       of saturation voltage against 0.66 V across it, and both booster references kept the sink and fold
+       nodes 0.2 to 0.3 V further from the rails than the devices needed. The main gain fell to 72 dB at
+       fast_hot and 64 dB at fast_hot with 1.7 V, and the residue read 2.58 mV there.
+     - high
+     - Booster mirrors with low saturation voltage, booster references that leave the main sources and
+       sinks 0.03 to 0.12 V above saturation, wider PMOS cascodes, and main sources and booster legs on a
+       one-micron line.
+     - loop bench, row opamp_dc_gain (the lower of the gain at the common mode and 0.3 V either side of it),
+       and the residue rows residue_fast_low_supply and residue_slow_hot
+   * - 2
+     - The residue bench read the output 40 ns into the hold but not the charge that pair B keeps when its
+       top plates open, and the top-plate gate was never measured (4.95 kohm at slow_cold).
+     - medium
+     - The residue bench also prints the error of that charge, and the top-plate gate is wider.
+     - rows residue_stored_error and top_plate_switch_resistance (switch bench)
+   * - 3
+     - Every bench ran the bias at the nominal code, so the corners simulated untrimmed dies (1.97 times the
+       nominal current at fast_hot, 0.58 times at slow_cold).
+     - medium
+     - Each bench that uses the bias generator finds its fuse code in its own run as the trim procedure does,
+       from operating points of a replica at 27 C.
+     - every bench prints trim_code; doc/crossings.rst runs the converter once at code 8 at each corner
+   * - 4
+     - The hold bench gave the bias 428 ns and read 237 mV of error at slow_cold, because the opamp's own
+       bias nodes took 410 to 520 ns to settle behind their decoupling capacitors.
+     - high
+     - The bias input is copied eight times into the line that feeds the sources, and the replica and
+       cascode legs run at four and one times the master current, so every bias node settles in 140 ns.
+     - startup bench, row opamp_bias_startup; opamp_hold bench
+   * - 5
+     - Noise at fast_hot was 207 uV against 200 uV.
+     - medium
+     - Sinks at four times the overdrive, a larger output load and common-mode sense capacitance, and the
+       booster loop compensated for the switch capacitance on the fold node.
+     - noise bench, at every corner
+   * - 6
+     - The converter read 0.25 uA between conversions while the offstate bench, with every enable low from
+       the start, read 0.007 uA.
+     - low
+     - The difference is the decay of the opamp's bias lines after BIAS_EN falls. The offstate bench now
+       converts once and reads the current 1 ms later.
+     - offstate bench, rows off_current_typical and off_current_stretch
+   * - 7
+     - The README's results differed from the run that it named.
+     - low
+     - The table is written from spec/values.csv of one run by scripts/results_table.py.
+     - tests/test_results_table.py
+   * - 8
+     - A clean run of CI took 40 minutes on 8 cores and 232 CPU minutes, a quarter of it for the one planted
+       fault.
+     - medium
+     - The comparator fault is caught by a nominal comparator row in three short runs, the converter runs
+       stop 300 ns after DONE, and CI installs ngspice, Icarus and Verilator where they are missing.
+     - .ci/run; the run times in the README
+   * - 9
+     - The comparator fault left a comment claiming 25 fF on a capacitor that it makes 100 fF.
+     - low
+     - The comment on the changed line claims nothing.
+     - tests/faults/comparator_cref_size.patch

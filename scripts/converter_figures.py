@@ -16,7 +16,11 @@ PERIOD_START = 150e-9
 PERIOD_END = 2150e-9
 CONVERSION_END = 1150e-9
 CODE_READ = 1200e-9
-OFF_START = 2050e-9
+
+# the run stops 300 ns after DONE. the off current, still decaying there, is read over the last 100 ns and
+# stands for the rest of the period, which overstates both the power and the off current a little
+RUN_END = 1450e-9
+OFF_START = 1350e-9
 
 
 class MeasurementError(Exception):
@@ -112,6 +116,13 @@ def analog_power(waves, start, stop):
     return average(time, power, start, stop)
 
 
+def period_power(waves):
+    """Mean analog power over the period, the part after the run at the power of the off window."""
+    simulated = analog_power(waves, PERIOD_START, RUN_END) * (RUN_END - PERIOD_START)
+    rest = analog_power(waves, OFF_START, RUN_END) * (PERIOD_END - RUN_END)
+    return (simulated + rest) / (PERIOD_END - PERIOD_START)
+
+
 def analog_current(waves, start, stop):
     """Mean VDDA current plus the size of each reference pin's mean current."""
     time = column(waves, "time")
@@ -126,13 +137,13 @@ def figures(waves):
     code = read_code(waves, CODE_READ)
     vin_diff = value_at(time, column(waves, "vin_diff"), CODE_READ)
     during = analog_current(waves, PERIOD_START, CONVERSION_END)
-    off = analog_current(waves, OFF_START, PERIOD_END)
+    off = analog_current(waves, OFF_START, RUN_END)
     if during <= 0:
         raise MeasurementError(f"the mean current during conversion is {during:g} A")
     return {
         "code": code,
         "code_error_lsb": code_error_lsb(code, vin_diff),
-        "analog_power_mw": 1e3 * analog_power(waves, PERIOD_START, PERIOD_END),
+        "analog_power_mw": 1e3 * period_power(waves),
         "off_current_ua": 1e6 * off,
         "off_current_pct": 100 * off / during,
     }

@@ -10,7 +10,7 @@ NAMES = ["time", "v(vdda)", "i_vdda", "v(refp)", "i_refp", "v(refn)", "i_refn", 
 
 
 def waves(code=512, vin_diff=0.0, on_current=1e-3, off_current=1e-7, refp_current=0.0, done=True):
-    time = np.array([0, 150e-9, 150.1e-9, 1150e-9, 1150.1e-9, 2150e-9, 2160e-9])
+    time = np.array([0, 150e-9, 150.1e-9, 1150e-9, 1150.1e-9, 1350e-9, 1450e-9, 1450.1e-9, 2150e-9, 2160e-9])
     on = (time > 150e-9) & (time < 1150.1e-9)
     columns = {
         "time": time,
@@ -49,6 +49,14 @@ def test_code_error_known_answer():
     assert figures.ideal_code(0.6) == pytest.approx(1023.5)
     assert figures.code_error_lsb(600, 0.104296875) == pytest.approx(0.5, abs=1e-9)
     assert figures.code_error_lsb(600, -0.104296875) == pytest.approx(177.5, abs=1e-9)
+
+
+def test_power_of_the_period_counts_the_off_window_to_its_end():
+    columns = waves(on_current=1e-3, off_current=1e-7)
+    later = columns["time"] > figures.RUN_END
+    columns["i_vdda"] = np.where(later, 5e-3, columns["i_vdda"])
+    found = figures.figures(columns)
+    assert found["analog_power_mw"] == pytest.approx(1.8 * (1e-3 * 1e-6 + 1e-7 * 1e-6) / 2e-6 * 1e3, rel=1e-3)
 
 
 def test_power_known_answer():

@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench at the crossings of the specification's ranges, and the untrimmed converter.
+
+Writes doc/crossings.rst. The crossing corners are added to a copy of the sign-off configuration, which
+keeps every row except those with their own conditions (at) or mismatch samples.
+"""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = Path("signoff/adc.toml")
+WORK = Path("build/crossings")
+BENCHES = ["residue", "loop", "opamp_hold", "noise", "startup", "trim", "switch", "comparator", "clockgen", "offstate"]
+CROSSINGS = {
+    "slow_cold": "ss, 1.7 V, -40 C, resistors and capacitors high",
+    "fast_hot_low_supply": "ff, 1.7 V, 125 C, resistors and capacitors low",
+    "slow_hot": "ss, 1.7 V, 125 C, resistors and capacitors high",
+    "slow_passives_low": "ss, 1.7 V, -40 C, resistors and capacitors low",
+    "fast_passives_high": "ff, 1.9 V, 125 C, resistors and capacitors high",
+}
+CORNERS = """
+[[corner]]
+name = "fast_hot_low_supply"
+process = "ff"
+vdd = 1.7
+temp = 125
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "slow_hot"
+process = "ss"
+vdd = 1.7
+temp = 125
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "slow_passives_low"
+process = "ss"
+vdd = 1.7
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "fast_passives_high"
+process = "ff"
+vdd = 1.9
+temp = 125
+res = "high"
+cap = "high"
+"""
+UNTRIMMED = ["tt", "slow_cold", "fast_hot"]
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def crossing_config(text):
+    """The sign-off configuration less faults and rows with conditions or samples, plus the crossings."""
+    blocks = re.split(r"(?m)^(?=\[\[)", text)
+    kept = []
+    for block in blocks:
+        if block.startswith("[[fault]]"):
+            continue
+        if block.startswith("[[spec]]") and re.search(r"(?m)^(at|samples) *=", block):
+            continue
+        kept.append(block)
+    return "".join(kept).rstrip() + "\n" + CORNERS
+
+
+def run(command, log):
+    with open(log, "w") as handle:
+        status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
+    last = Path(log).read_text().strip().splitlines()[-1:] or [""]
+    if status != 0 or not last[0].startswith("Not a sign-off"):
+        raise CrossingError(f"{' '.join(command)} failed, see {log}")
+
+
+def read_values(path):
+    if not path.is_file():
+        raise CrossingError(f"{path}: no values")
+    with path.open(newline="") as handle:
+        return [(record["row"], record["where"], float(record["value"]), record["netlist"])
+                for record in csv.DictReader(handle)]
+
+
+def met(spec, value):
+    return ("max" not in spec or value <= spec["max"]) and ("min" not in spec or value >= spec["min"])
+
+
+def worst(spec, values):
+    def badness(value):
+        return max(value - spec["max"] if "max" in spec else float("-inf"),
+                   spec["min"] - value if "min" in spec else float("-inf"))
+    return max(values, key=badness)
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
+
+
+def rows_of(config_path):
+    data = tomllib.loads(Path(config_path).read_text())
+    rows = {}
+    if data.get("include"):
+        rows.update(rows_of(data["include"]))
+    for spec in data.get("spec", []):
+        rows[spec["name"]] = spec
+    return rows
+
+
+def list_table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        out.append("   * - " + line[0])
+        out += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(out) + "\n"
+
+
+def cell(spec, values):
+    if not values:
+        return ""
+    value = worst(spec, values)
+    return f"{value:.4g}" + ("" if met(spec, value) else " (missed)")
+
+
+def document(rows, values, untrimmed, revision, commands):
+    found = {}
+    for name, where, value, netlist in values:
+        corner = where.split()[0]
+        found.setdefault(name, {}).setdefault(corner, []).append(value)
+    netlists = sorted({netlist for _, _, _, netlist in values + untrimmed})
+    lines = []
+    for name, spec in rows.items():
+        if name in found:
+            lines.append([name, limit_text(spec)] + [cell(spec, found[name].get(corner)) for corner in CROSSINGS])
+    codes = {}
+    for name, where, value, _ in untrimmed:
+        codes.setdefault(name, {}).setdefault(where.split()[0], []).append(value)
+    untrimmed_lines = [[name, limit_text(rows[name])] + [cell(rows[name], codes[name].get(corner)) for corner in UNTRIMMED]
+                       for name in ("converter", "converter_core_off") if name in codes]
+    text = [
+        "Crossings",
+        "=========",
+        "",
+        "Each block's shortest bench was run once at the crossings of the specification's supply, temperature",
+        "and process ranges, outside the sign-off. The table gives the worst figure of each row at each crossing,",
+        f"from the {', '.join(netlists)} netlists. A figure marked missed fails the row's limit there.",
+        "",
+        "This page is written by scripts/crossings.py (`make crossings`) from the runs below, on revision",
+        f"{revision}::",
+        "",
+    ]
+    text += [f"    {command}" for command in commands]
+    text += ["", "The crossings are:", ""]
+    text += [f"- {name}: {description}" for name, description in CROSSINGS.items()]
+    text += ["", list_table(["Row", "Limit"] + list(CROSSINGS), lines)]
+    text += [
+        "Untrimmed die",
+        "-------------",
+        "",
+        "The converter at the nominal fuse code 8 at every corner, in place of the code that the trim procedure",
+        "picks, shows that an untrimmed die still converts.",
+        "",
+        list_table(["Row", "Limit"] + UNTRIMMED, untrimmed_lines),
+    ]
+    return "\n".join(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", default="6")
+    parser.add_argument("--output", default="doc/crossings.rst")
+    args = parser.parse_args(argv)
+    try:
+        WORK.mkdir(parents=True, exist_ok=True)
+        config = WORK / "crossings.toml"
+        config.write_text(crossing_config(CONFIG.read_text()))
+        crossing_run = ["signoff", "sim", str(config), *BENCHES, "--corner", ",".join(CROSSINGS),
+                        "--samples", "0", "-j", args.jobs, "--out", str(WORK / "crossings")]
+        untrimmed_run = ["signoff", "sim", str(CONFIG), "converter", "--corner", ",".join(UNTRIMMED),
+                         "--at", "trim_fixed=8", "-j", args.jobs, "--out", str(WORK / "untrimmed")]
+        run(crossing_run, WORK / "crossings.log")
+        run(untrimmed_run, WORK / "untrimmed.log")
+        revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                                  text=True).stdout.strip() or "unknown"
+        text = document(rows_of(config), read_values(WORK / "crossings" / "spec" / "values.csv"),
+                        read_values(WORK / "untrimmed" / "spec" / "values.csv"), revision,
+                        [" ".join(crossing_run), " ".join(untrimmed_run)])
+        Path(args.output).write_text(text)
+    except (CrossingError, OSError, KeyError, ValueError) as problem:
+        print(f"crossings: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Results table of the README and datasheet, written from spec/values.csv of one sign-off run."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+BEGIN = "<!-- results table, written by scripts/results_table.py -->"
+END = "<!-- end of results table -->"
+
+
+class TableError(ValueError):
+    pass
+
+
+def load_rows(config):
+    """Rows of a configuration and the files it includes, by name."""
+    config = Path(config)
+    if not config.is_file():
+        raise TableError(f"{config}: no configuration")
+    data = tomllib.loads(config.read_text())
+    rows = {}
+    include = data.get("include")
+    if include:
+        rows.update(load_rows(config.parent.parent / include if not Path(include).is_absolute() else include))
+    for spec in data.get("spec", []):
+        rows[spec["name"]] = spec
+    return rows
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no values file")
+    values = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: expected the columns row, where, value, unit and netlist")
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}:{number}: value {value} is not finite")
+            where = (record["where"] or "").split()
+            if not where:
+                raise TableError(f"{path}:{number}: no corner")
+            values.append((record["row"], where[0], value, record["netlist"]))
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def badness(spec, value):
+    """How far a value lies toward or past its limit; the worst value has the largest."""
+    scores = []
+    if "max" in spec:
+        scores.append(value - spec["max"])
+    if "min" in spec:
+        scores.append(spec["min"] - value)
+    if not scores:
+        raise TableError(f"row {spec['name']} has no limit")
+    return max(scores)
+
+
+def worst(spec, values):
+    return max(values, key=lambda value: badness(spec, value))
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table(rows, values):
+    found = {}
+    for name, corner, value, netlist in values:
+        if name not in rows:
+            raise TableError(f"values name a row {name!r} that the configuration does not have")
+        if corner not in CORNERS:
+            raise TableError(f"row {name}: unknown corner {corner!r}")
+        entry = found.setdefault(name, {"netlists": set(), "corners": {}})
+        entry["netlists"].add(netlist)
+        entry["corners"].setdefault(corner, []).append(value)
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name in rows:
+        if name not in found:
+            continue
+        spec = rows[name]
+        cells = []
+        for corner in CORNERS:
+            corner_values = found[name]["corners"].get(corner)
+            cells.append(number(worst(spec, corner_values)) if corner_values else "")
+        netlist = ", ".join(sorted(found[name]["netlists"]))
+        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {netlist} |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_block(text, block):
+    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+    if not pattern.search(text):
+        raise TableError("the document has no results table markers")
+    return pattern.sub(lambda match: BEGIN + "\n" + block + END, text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of the run")
+    parser.add_argument("--config", default="signoff/adc.toml")
+    parser.add_argument("--run", required=True, help="the command and revision that made the values")
+    parser.add_argument("--document", help="write the table between the markers of this file")
+    args = parser.parse_args(argv)
+    try:
+        block = f"From `{args.run}`.\n\n" + table(load_rows(args.config), read_values(args.values))
+        if args.document:
+            path = Path(args.document)
+            path.write_text(replace_block(path.read_text(), block))
+        else:
+            sys.stdout.write(block)
+    except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as problem:
+        print(f"results_table: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
