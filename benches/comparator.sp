@@ -58,20 +58,18 @@ cw_low_n low_n 0 5f
 
 .control
 let step = 100e-12
-let span = 0.256
-let target = vector(2)
-let target[0] = 0.15
-let target[1] = -0.15
 let found = vector(2)
 
-* successive approximation, ten decisions over 256 mV for each threshold
+* successive approximation over the whole differential input range of
+* plus and minus 1.2 V, so that a threshold anywhere in the range is found and
+* not only one near its target; fourteen decisions give 0.15 mV steps
 let k = 0
 repeat 2
-  let lo = target[k] - span/2
-  let hi = target[k] + span/2
+  let lo = -1.2
+  let hi = 1.2
   let moved_low = 0
   let moved_high = 0
-  repeat 10
+  repeat 14
     let mid = (lo + hi)/2
     let side_p = 0.9 + mid/2
     let side_n = 0.9 - mid/2

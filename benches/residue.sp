@@ -38,12 +38,14 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * clock and the controller's sequence, each 0.3 ns after its edge
+* the lead is 300 ns, shorter than the converter's 500 ns, to save run time. every bias node settles
+* within 200 ns (startup bench), so the hold starts from the same state
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 49.5n 100n)
 rclk clk_src clk 50
 vbias bias_c 0 pwl(0 0 5.3n 0 5.5n {vdd})
 vclken clk_en_c 0 pwl(0 0 5.3n 0 5.5n {vdd})
-vsmp sample_c 0 pwl(0 0 55.3n 0 55.5n {vdd} 455.3n {vdd} 455.5n 0)
-vamp amp_c 0 pwl(0 0 505.3n 0 505.5n {vdd})
+vsmp sample_c 0 pwl(0 0 55.3n 0 55.5n {vdd} 255.3n {vdd} 255.5n 0)
+vamp amp_c 0 pwl(0 0 305.3n 0 305.5n {vdd})
 vtest test_bias 0 0
 vibt ibias_test 0 0.9
 
@@ -91,8 +93,8 @@ while index < 5
   alterparam hi_swap = $&this_hi
   alterparam lo_swap = $&this_lo
   reset
-  tran 0.05n 565n 0 0.2n
-  meas tran hold_start when v(p1)=0.9 rise=6
+  tran 0.05n 365n 0 0.2n
+  meas tran hold_start when v(p1)=0.9 rise=4
   let read_at = hold_start + 40e-9
   let vout_diff = v(voutp) - v(voutn)
   let vin_diff = v(inp_src) - v(inn_src)

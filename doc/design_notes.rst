@@ -167,8 +167,10 @@ resistance, and a larger booster output capacitor (14 x 14 um) brings the margin
 **Slow settling at slow_cold with the larger load.** The larger load halved the loaded unity-gain frequency
 (355 to 104 MHz at slow_cold), and the residue bench at slow_cold read 0.60 mV. The main amplifier's
 currents and widths were raised by half, which gives 158 MHz there and 0.169 mV (`signoff sim
-signoff/adc.toml residue --schematic`). The charge that pair B keeps at slow_cold, 0.33 mV, is still above
-its row (see the pending list).
+signoff/adc.toml residue --schematic`). The charge that pair B keeps at slow_cold is still above its row:
+0.368 mV on the schematic and 0.571 mV with the drawn core, against 0.201 mV with the first opamp. Pair B
+tracks the output through a 3.9 kohm top-plate gate there, and with the slower settling of the larger load
+its lag is what remains. A wider gate would add charge injection to pair A's sample and noise at fast_hot.
 
 **Opamp off current.** Standard-Vt PMOS switches at 0.15 um and the low-Vt PMOS bias legs leaked 1 uA at
 fast_hot. The switches are 0.35 um long and one auxiliary bias leg was removed, which gives 0.22 uA.
@@ -246,6 +248,13 @@ time steps of 1 ns. The gated clock generator alone draws 6.3 nA with 1 ns steps
 with 0.05 ns and 0.45 nA with 0.02 ns, because trapezoidal steps across the clock edges leave a charge error
 that grows with the step. The offstate bench now reads the current with the clock stopped low, and the
 clockgen bench keeps its check of the gated clock generator with the clock running.
+
+**Comparator search span.** The comparator bench looked for each threshold within 128 mV of its target, and
+with the reference capacitors drawn four units large (the planted fault comparator_cref_size) the
+thresholds sat near 540 mV, outside that span, so the bench stopped with an error and gave no figure to
+miss. The search now runs over the whole differential input range of plus and minus 1.2 V with fourteen
+decisions, 0.15 mV steps. `signoff sim signoff/adc.toml comparator --corner tt` reads 149.63 and -149.63
+mV on the design and 540.31 and -540.31 mV on a copy with the fault applied.
 
 Core logic
 ----------

@@ -8,10 +8,14 @@ amplifier is a gain-boosted folded cascode that is off while the input is sample
 at the start of the first hold phase.
 
 One amplifier and two pairs of equal 0.5 pF MIM capacitors make every residue. Pair A samples the input
-with the amplifier off; the amplifier then powers on and amplifies on pair A while pair B samples its
+with the amplifier off. The amplifier then powers on and amplifies on pair A while pair B samples its
 output, and the pairs swap roles every phase. Two switched-capacitor comparators at plus and minus Vref/4
 decide each 1.5-bit digit, and a SystemVerilog controller sequences the conversion and adds up the
 redundant digits.
+
+While the amplifier is off, its cascode gates and booster mirrors are held at their bias voltages and
+series switches keep its branches from conducting, so at AMP_EN it only has to slew its outputs. Between
+conversions BIAS_EN holds every bias line at its rail.
 
 ## Block diagram
 
@@ -22,7 +26,7 @@ redundant digits.
                     |      ^                (A and B)           | 20 uA
         SUMP, SUMN  v      | VOUTP, VOUTN                       v
                  +-----------------------------------------------+
-                 |  opamp: gain-boosted folded cascode, SC-CMFB  |
+                 |  opamp: gain-boosted folded cascode, SC-CMFB  | <-- BIAS_EN, AMP_EN
                  +-----------------------------------------------+
                     |  comparator input mux
                     v
@@ -35,40 +39,36 @@ redundant digits.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, no layout yet), from the sign-off run
-`signoff run signoff/adc.toml` of this revision unless the run is named, with the bias at its nominal trim
-code 8 at every corner. The rows are the specification's; the project's own rows carry the plan's budgets.
+The table below is written by scripts/results_table.py from spec/values.csv of the sign-off run that it
+names. Each row gives the worst figure at each corner, and the last column says whether the benches
+simulated the schematic or the extracted core (the opamp and both capacitor pairs are drawn; the other
+blocks are simulated from their schematics). Every bench that uses the bias generator first finds the fuse
+code that the trim procedure picks at 27 C for the corner's process and supply (8 at tt, 13 at slow_cold,
+2 at fast_hot), and runs at that code, so every row is a trimmed die. The untrimmed die, at code 8
+everywhere, is checked once in doc/crossings.rst.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| converter_typical, converter: worst code error of five DC inputs | 2 LSB | 0.9 | 0.9 | 0.9 |
-| converter_core_off: current between conversions | 1% | 0.11% | 0.05% | 0.05% |
-| power: average analog power at 500 kS/s | 3.2 mW | 0.57 | | |
-| residue_error: first hold from the amplifier off, 0.6 V step | 0.3 mV | 0.043 | 0.336 | 0.909 |
-| noise: input-referred, 125 C | 200 uV | 211.6 | 199.1 | 223.6 |
-| comparator_threshold: worst of 20 mismatch samples | 60 mV | 13.6 | 12.6 | 15.1 |
-| bias_trim: master current after trim, 27 C | 5% | 0.70 | 0.47 | 0.22 |
-| startup: bias within 1% after BIAS_EN | 400 ns | 105 | 115 | 89 |
-| opamp_phase_margin | 60 deg | 98 | 124 | 94 |
-| boost_phase_margin | 45 deg | 52 | 56 | 50 |
-| cmfb_phase_margin | 45 deg | 94 | 109 | 91 |
-| off_current_typical (project): off current at 27 C | 0.15 uA | 0.007 | | |
-| off_current_stretch: off current at 125 C | 1 uA | 0.09 | | 0.36 |
+<!-- results table, written by scripts/results_table.py -->
+<!-- end of results table -->
 
-Rows still missed, the parts not built yet (the Python model and its agreement, the controller's logic
-bench, reset test and flow, the layout, the datasheet) and the planted faults still to come are listed in
-signoff/pending with what was measured.
+The opamp and the capacitor pairs also sign off alone, drawn and extracted, in signoff/opamp.toml (main
+loop phase margin) and signoff/cap_pairs.toml (ratio of each pair and their difference), with DRC in the
+kit's KLayout deck and Magic's rules and LVS by Magic and netgen.
+
+Rows still missed, with their figures and attempts, and the parts not built yet (the Python model and its
+agreement, the controller's logic bench, reset test and flow, the datasheet) are listed in signoff/pending.
 
 ## Running
 
     make converter      # the whole converter at tt; prints the code of each of the five inputs
     make test           # the project's own tests (pytest)
 
-The sign-off needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Python 3 with
-numpy and pytest, and the sky130A PDK under $PDK_ROOT. `make signoff` runs every bench at every corner and
-ends with one line, and only SIGNOFF PASS is signed off. `make BENCH CORNER=slow_cold` runs one bench at
-one corner. CI runs .ci/run, which installs what it uses, runs the tests and the sign-off of each
-configuration, and prints signoff/pending.
+The sign-off needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Verilator, Magic,
+netgen, KLayout, Python 3 with numpy, scipy, pytest and klayout, and the sky130A PDK under $PDK_ROOT.
+`make signoff` runs every bench at every corner and ends with one line, and only SIGNOFF PASS is signed
+off. `make BENCH CORNER=slow_cold` runs one bench at one corner, `make layout` writes the GDS of the drawn
+cells under build/gds, and `make crossings` runs each block's shortest bench at the crossings of the
+supply, temperature and process ranges and writes doc/crossings.rst. CI runs .ci/run, which installs what
+it uses, runs the tests and the sign-off of each configuration, and prints signoff/pending.
 
 ## Ports
 
@@ -89,35 +89,31 @@ configuration, and prints signoff/pending.
 A held START converts every 20 cycles (500 kS/s). A START pulse seen while a conversion runs starts the
 next one at cycle 20, so a host may answer DONE with a pulse.
 
+## Layout
+
+layout/core_layout.py draws the opamp and the capacitor pairs with klayout.db (`make layout`).
+
+| Cell | Size | Drawing |
+|---|---|---|
+| cap_pairs | 10,172 um² | 32 units of 125 fF in one common-centroid array with a ring of dummies; summing nodes on metal 5 over their own columns, bottom plates on metal 2 below |
+| opamp | 211 x 319 um | p half and n half mirrored; common-centroid input pair and interdigitated booster pairs with dummies; each fold node one array with its cascode and series switch |
+
+![capacitor pairs](doc/cap_pairs_layout.png)
+![opamp](doc/opamp_layout.png)
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a block; adc_core.sp connects them |
 | rtl/adc_ctrl.sv | The controller |
-| benches/ | ngspice decks and bench scripts, one a row group |
-| scripts/ | The trim procedure and the converter's figures |
+| benches/ | ngspice decks and the trim search that each bench includes |
+| layout/ | The layout script of the drawn cells |
+| scripts/ | The trim procedure, the converter's figures, the results table, the crossing runs, the layout pictures |
 | tests/ | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design notes |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| doc/ | Design review, design notes, crossings and layout pictures |
 
 ## Run times
 
-CPU time of one run of each bench at tt, on this machine, as measured with `signoff sim`:
-
-| Bench | Runs at a corner | CPU a run |
-|---|---|---|
-| converter | 5 (one a DC input) | 5.6 min (7.6 at slow_cold) |
-| residue | 1 (five cases) | 5.6 min |
-| comparator | 20 (mismatch samples) | 28 s |
-| opamp_hold | 1 | 1.9 min |
-| offstate | 2 (27 C and 125 C) | 67 s |
-| loop | 1 | 72 s |
-| clockgen | 1 | 73 s |
-| noise | 1 (125 C) | 45 s |
-| startup | 1 | 5 s |
-| trim | 1 (27 C) | 4 s |
-| switch | 1 | 2 s |
-
-These were taken with other simulations running, so they are upper bounds. The planted fault reruns the
-converter at tt (five runs). The CPU time of the whole CI run is given below.
+<!-- run times -->
