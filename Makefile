@@ -1,9 +1,9 @@
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := converter residue noise comparator trim offstate startup
+BENCHES := converter residue noise comparator trim offstate startup switch clockgen loop opamp_hold capture mismatch
 
-.PHONY: all rtl layout test signoff crossings pending $(BENCHES) clean
+.PHONY: all rtl layout test signoff crossings times pending $(BENCHES) clean
 
 all: rtl layout
 
@@ -35,6 +35,10 @@ signoff: rtl layout
 # each block's shortest bench at the crossings, outside the sign-off; writes doc/crossings.rst
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
+
+# CPU time of each bench at tt, extracted and schematic, into the README; CI_LOG is the log of `time .ci/run`
+times: rtl layout
+	$(PYTHON) scripts/bench_times.py --run "$(RUN)" $(if $(CI_LOG),--ci-log $(CI_LOG))
 
 pending:
 	@cat signoff/pending

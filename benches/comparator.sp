@@ -60,52 +60,71 @@ cw_low_n low_n 0 5f
 let step = 100e-12
 let found = vector(2)
 
-* successive approximation over the whole differential input range of
-* plus and minus 1.2 V, so that a threshold anywhere in the range is found and
-* not only one near its target; fourteen decisions give 0.15 mV steps
+let target = vector(2)
+let target[0] = 0.15
+let target[1] = -0.15
+
+* successive approximation: ten decisions over 256 mV around each target (0.25 mV steps); a threshold
+* that the window does not hold is then searched over the whole differential input range of plus and
+* minus 1.2 V with fourteen decisions (0.15 mV steps), so that one far from its target is still found
 let k = 0
 repeat 2
-  let lo = -1.2
-  let hi = 1.2
-  let moved_low = 0
-  let moved_high = 0
-  repeat 14
-    let mid = (lo + hi)/2
-    let side_p = 0.9 + mid/2
-    let side_n = 0.9 - mid/2
-    alter vinp dc = $&side_p
-    alter vinn dc = $&side_n
-    tran $&step 9.5n
+  let lo = target[k] - 0.128
+  let hi = target[k] + 0.128
+  let decisions = 10
+  let attempt = 0
+  while attempt < 2
+    let moved_low = 0
+    let moved_high = 0
+    let count = 0
+    while count < decisions
+      let mid = (lo + hi)/2
+      let side_p = 0.9 + mid/2
+      let side_n = 0.9 - mid/2
+      alter vinp dc = $&side_p
+      alter vinn dc = $&side_n
+      tran $&step 9.5n
 
-*   read the decision as CE starts to fall, at the end of the gap
-    let half = v(vdda)[0]/2
-    let ce_level = 0.8*v(vdda)[0]
-    let above = -1
-    let below = -1
-    if k = 0
-      meas tran above find v(high_p) when v(ce)=$&ce_level fall=1
-      meas tran below find v(high_n) when v(ce)=$&ce_level fall=1
-    else
-      meas tran above find v(low_p) when v(ce)=$&ce_level fall=1
-      meas tran below find v(low_n) when v(ce)=$&ce_level fall=1
-    end
-    if above > half and below < half
-      let hi = mid
-      let moved_high = 1
-    else
-      if below > half and above < half
-        let lo = mid
-        let moved_low = 1
+*     read the decision as CE starts to fall, at the end of the gap
+      let half = v(vdda)[0]/2
+      let ce_level = 0.8*v(vdda)[0]
+      let above = -1
+      let below = -1
+      if k = 0
+        meas tran above find v(high_p) when v(ce)=$&ce_level fall=1
+        meas tran below find v(high_n) when v(ce)=$&ce_level fall=1
       else
-        echo "error: comparator $&k undecided at $&mid V"
+        meas tran above find v(low_p) when v(ce)=$&ce_level fall=1
+        meas tran below find v(low_n) when v(ce)=$&ce_level fall=1
+      end
+      if above > half and below < half
+        let hi = mid
+        let moved_high = 1
+      else
+        if below > half and above < half
+          let lo = mid
+          let moved_low = 1
+        else
+          echo "error: comparator $&k undecided at $&mid V"
+          quit 1
+        end
+      end
+      destroy all
+      let count = count + 1
+    end
+    if moved_low = 1 and moved_high = 1
+      let attempt = 2
+    else
+      if attempt = 0
+        let lo = -1.2
+        let hi = 1.2
+        let decisions = 14
+        let attempt = 1
+      else
+        echo "error: threshold $&k outside the input range"
         quit 1
       end
     end
-    destroy all
-  end
-  if moved_low = 0 or moved_high = 0
-    echo "error: threshold $&k outside the search span"
-    quit 1
   end
   let found[k] = (lo + hi)/2
   let k = k + 1

@@ -102,6 +102,7 @@ let boost_p_margin = 0
 let boost_n_margin = 0
 let gain_min = 0
 let swing_out = 0
+let held = 0
 
 * operating point: bisect the common-mode control voltage
 let low = 0.2
@@ -121,6 +122,7 @@ while step < 30
 end
 let output_cm = v(outp)
 echo output_cm_v = $&output_cm
+let const.held = const.middle
 
 * main loop broken with the large L and large C
 option klu
@@ -163,8 +165,9 @@ while const.step < 30
 end
 let const.swing_out = v(mainp) - v(mainn)
 echo output_swing_v = $&const.swing_out
+* only the gain at 10 Hz is read here
 option klu
-ac dec 40 1 20g
+ac dec 1 1 100
 let gain_swing = db((v(mainp) - v(mainn))/(v(gatep) - v(gaten)))
 meas ac gain_swing_db find gain_swing at=10
 if gain_swing_db < const.gain_min
@@ -176,21 +179,9 @@ echo gain_min_db = $&gain_min_db
 * back to the common mode for the inner loops
 alter vswingp dc = 0
 alter vswingn dc = 0
-let const.low = 0.2
-let const.high = 1.2
-let const.step = 0
-while const.step < 30
-  let const.middle = (const.low + const.high)/2
-  alter vhold dc = const.middle
-  option sparse
-  op
-  if v(outp) > 0.9
-    let const.low = const.middle
-  else
-    let const.high = const.middle
-  end
-  let const.step = const.step + 1
-end
+* the circuit of the first operating point again, so the control found there; every ac run finds its
+* own operating point
+alter vhold dc = const.held
 
 * inner loops from the node impedance with the loop closed and with its gain stage shorted
 * (the loop gain is z_dead/z_closed - 1); the boost loops are killed at the folding nodes of

@@ -252,9 +252,20 @@ clockgen bench keeps its check of the gated clock generator with the clock runni
 **Comparator search span.** The comparator bench looked for each threshold within 128 mV of its target, and
 with the reference capacitors drawn four units large (the planted fault comparator_cref_size) the
 thresholds sat near 540 mV, outside that span, so the bench stopped with an error and gave no figure to
-miss. The search now runs over the whole differential input range of plus and minus 1.2 V with fourteen
-decisions, 0.15 mV steps. `signoff sim signoff/adc.toml comparator --corner tt` reads 149.63 and -149.63
-mV on the design and 540.31 and -540.31 mV on a copy with the fault applied.
+miss. A threshold that the window does not hold is now searched over the whole differential input range
+of plus and minus 1.2 V with fourteen decisions. `signoff sim signoff/adc.toml comparator --corner tt`
+reads 149.62 and -149.62 mV on the design and 540.31 and -540.31 mV on a copy with the fault applied.
+
+**Run time of the loop bench.** The loop bench found the common-mode control that centres the outputs by
+thirty bisection steps, three times, and each operating point started from nothing (3.7 s at tt with the
+extracted opamp), and a clean-clone CI run took 199 CPU-min, at its bound. A dc sweep of the control would
+start each point from the last, but under the sign-off's simulator settings every point fell back to gmin
+stepping; a servo on the control kept the operating point from converging; regula falsi needed 12 points
+in place of 30, but at fast_hot the ac run's own operating point then failed to converge with KLU, and the
+bench printed a gain of 0 dB. The bench keeps the bisection, reuses the first search's control for the inner
+loops (the same circuit, so the same bisection), and reads the gain with the outputs apart at 10 Hz alone.
+`signoff sim signoff/adc.toml loop --corner tt,slow_cold,fast_hot` gives every printed figure of the last
+CI run to its last digit, in 4.7, 3.6 and 3.9 min of one thread each.
 
 Core logic
 ----------

@@ -13,6 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from signoff_sim import SimError, sim
+
 CONFIG = Path("signoff/adc.toml")
 WORK = Path("build/crossings")
 BENCHES = ["residue", "loop", "opamp_hold", "noise", "startup", "trim", "switch", "comparator", "clockgen", "offstate"]
@@ -74,14 +76,6 @@ def crossing_config(text):
             continue
         kept.append(block)
     return "".join(kept).rstrip() + "\n" + CORNERS
-
-
-def run(command, log):
-    with open(log, "w") as handle:
-        status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
-    last = Path(log).read_text().strip().splitlines()[-1:] or [""]
-    if status != 0 or not last[0].startswith("Not a sign-off"):
-        raise CrossingError(f"{' '.join(command)} failed, see {log}")
 
 
 def read_values(path):
@@ -193,15 +187,15 @@ def main(argv=None):
                         "--samples", "0", "-j", args.jobs, "--out", str(WORK / "crossings")]
         untrimmed_run = ["signoff", "sim", str(CONFIG), "converter", "--corner", ",".join(UNTRIMMED),
                          "--at", "trim_fixed=8", "-j", args.jobs, "--out", str(WORK / "untrimmed")]
-        run(crossing_run, WORK / "crossings.log")
-        run(untrimmed_run, WORK / "untrimmed.log")
+        sim(crossing_run, WORK / "crossings.log")
+        sim(untrimmed_run, WORK / "untrimmed.log")
         revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
                                   text=True).stdout.strip() or "unknown"
         text = document(rows_of(config), read_values(WORK / "crossings" / "spec" / "values.csv"),
                         read_values(WORK / "untrimmed" / "spec" / "values.csv"), revision,
                         [" ".join(crossing_run), " ".join(untrimmed_run)])
         Path(args.output).write_text(text)
-    except (CrossingError, OSError, KeyError, ValueError) as problem:
+    except (CrossingError, SimError, OSError, KeyError, ValueError) as problem:
         print(f"crossings: {problem}", file=sys.stderr)
         return 1
     return 0

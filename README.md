@@ -67,7 +67,8 @@ netgen, KLayout, Python 3 with numpy, scipy, pytest and klayout, and the sky130A
 `make signoff` runs every bench at every corner and ends with one line, and only SIGNOFF PASS is signed
 off. `make BENCH CORNER=slow_cold` runs one bench at one corner, `make layout` writes the GDS of the drawn
 cells under build/gds, and `make crossings` runs each block's shortest bench at the crossings of the
-supply, temperature and process ranges and writes doc/crossings.rst. CI runs .ci/run, which installs what
+supply, temperature and process ranges and writes doc/crossings.rst. `make times RUN=... CI_LOG=...` runs
+every bench at tt, extracted and on the schematic, and writes the run-times table below. CI runs .ci/run, which installs what
 it uses, runs the tests and the sign-off of each configuration, and prints signoff/pending.
 
 ## Ports
@@ -109,11 +110,12 @@ layout/core_layout.py draws the opamp and the capacitor pairs with klayout.db (`
 | rtl/adc_ctrl.sv | The controller |
 | benches/ | ngspice decks and the trim search that each bench includes |
 | layout/ | The layout script of the drawn cells |
-| scripts/ | The trim procedure, the converter's figures, the results table, the crossing runs, the layout pictures |
+| scripts/ | The trim procedure, the converter's figures, the results table, the crossing runs, the run times, the layout pictures |
 | tests/ | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | doc/ | Design review, design notes, crossings and layout pictures |
 
 ## Run times
 
-<!-- run times -->
+<!-- run times, written by scripts/bench_times.py -->
+<!-- end of run times -->
