@@ -202,7 +202,9 @@ benches. Each finding is repaired, and the last column names the run, row or tes
        fault.
      - medium
      - The comparator fault is caught by a nominal comparator row in three short runs, the converter runs
-       stop 300 ns after DONE, and CI installs ngspice, Icarus and Verilator where they are missing.
+       stop 300 ns after DONE, the residue bench's lead is 300 ns, the loop bench searches its common-mode
+       control twice rather than three times, and CI installs ngspice, Icarus and Verilator where they are
+       missing.
      - .ci/run; the run times in the README
    * - 9
      - The comparator fault left a comment claiming 25 fF on a capacitor that it makes 100 fF.

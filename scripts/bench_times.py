@@ -14,6 +14,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from results_table import TableError, replace_block
 from signoff_sim import SimError, sim
 
 BEGIN = "<!-- run times, written by scripts/bench_times.py -->"
@@ -67,8 +68,22 @@ def run_bench(config, bench, schematic):
     return sim(command, str(out) + ".log")
 
 
+def read_times(log_text):
+    """The bench rows of an earlier run of this script, from the lines that it printed."""
+    rows = []
+    for line in log_text.splitlines():
+        match = re.fullmatch(r"(\w+): (\d+) s extracted, (\d+) s schematic", line.strip())
+        if match:
+            rows.append((match.group(1), float(match.group(2)), float(match.group(3))))
+        elif line.strip():
+            raise TimesError(f"unexpected line in the times log: {line!r}")
+    if not rows:
+        raise TimesError("the times log holds no bench")
+    return rows
+
+
 def table(rows, ci, run_name):
-    out = [BEGIN, "",
+    out = ["",
            f"CPU time of each bench at tt (all its runs, mismatch samples included), from {run_name}. The",
            "extracted column simulates the drawn opamp and capacitor pairs from their extracted netlists, as the",
            "sign-off does; the schematic column runs the same bench with --schematic.", "",
@@ -80,17 +95,12 @@ def table(rows, ci, run_name):
         wall, cpu = ci
         out += ["", f"The whole CI run (.ci/run on a clean clone, 8 cores) took {wall / 60:.1f} min of wall time and "
                 f"{cpu / 60:.0f} CPU-min ({run_name})."]
-    out += ["", END]
-    return "\n".join(out)
+    return "\n".join(out) + "\n\n"
 
 
 def place(document, text):
-    content = Path(document).read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1:
-        raise TimesError(f"{document}: expected one pair of run-times markers")
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    Path(document).write_text(head + text + tail)
+    path = Path(document)
+    path.write_text(replace_block(path.read_text(), text, BEGIN, END))
 
 
 def main(argv=None):
@@ -99,17 +109,23 @@ def main(argv=None):
     parser.add_argument("--ci-log", help="log of `time .ci/run` on a clean clone")
     parser.add_argument("--run", required=True, help="names the runs, for example the revision")
     parser.add_argument("--document", default="README.md")
+    parser.add_argument("--from-log", help="take the bench times from the printed lines of an earlier run")
     args = parser.parse_args(argv)
     try:
-        rows = []
-        for bench in benches(args.config):
-            extracted = run_bench(args.config, bench, False)
-            schematic = run_bench(args.config, bench, True)
-            rows.append((bench, extracted, schematic))
-            print(f"{bench}: {extracted:.0f} s extracted, {schematic:.0f} s schematic", flush=True)
+        if args.from_log:
+            rows = read_times(Path(args.from_log).read_text())
+            if sorted(bench for bench, _, _ in rows) != sorted(benches(args.config)):
+                raise TimesError(f"{args.from_log} does not hold every bench of {args.config} once")
+        else:
+            rows = []
+            for bench in benches(args.config):
+                extracted = run_bench(args.config, bench, False)
+                schematic = run_bench(args.config, bench, True)
+                rows.append((bench, extracted, schematic))
+                print(f"{bench}: {extracted:.0f} s extracted, {schematic:.0f} s schematic", flush=True)
         ci = ci_times(Path(args.ci_log).read_text()) if args.ci_log else None
         place(args.document, table(rows, ci, args.run))
-    except (TimesError, SimError, OSError, KeyError) as problem:
+    except (TimesError, TableError, SimError, OSError, KeyError) as problem:
         print(f"bench_times: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -6,14 +6,13 @@ keeps every row except those with their own conditions (at) or mismatch samples.
 """
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-from signoff_sim import SimError, sim
+from results_table import TableError, badness, limit_text, load_rows, number, read_values, worst
+from signoff_sim import SimError, check, sim
 
 CONFIG = Path("signoff/adc.toml")
 WORK = Path("build/crossings")
@@ -61,10 +60,6 @@ cap = "high"
 UNTRIMMED = ["tt", "slow_cold", "fast_hot"]
 
 
-class CrossingError(RuntimeError):
-    pass
-
-
 def crossing_config(text):
     """The sign-off configuration less faults and rows with conditions or samples, plus the crossings."""
     blocks = re.split(r"(?m)^(?=\[\[)", text)
@@ -78,44 +73,6 @@ def crossing_config(text):
     return "".join(kept).rstrip() + "\n" + CORNERS
 
 
-def read_values(path):
-    if not path.is_file():
-        raise CrossingError(f"{path}: no values")
-    with path.open(newline="") as handle:
-        return [(record["row"], record["where"], float(record["value"]), record["netlist"])
-                for record in csv.DictReader(handle)]
-
-
-def met(spec, value):
-    return ("max" not in spec or value <= spec["max"]) and ("min" not in spec or value >= spec["min"])
-
-
-def worst(spec, values):
-    def badness(value):
-        return max(value - spec["max"] if "max" in spec else float("-inf"),
-                   spec["min"] - value if "min" in spec else float("-inf"))
-    return max(values, key=badness)
-
-
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
-
-
-def rows_of(config_path):
-    data = tomllib.loads(Path(config_path).read_text())
-    rows = {}
-    if data.get("include"):
-        rows.update(rows_of(data["include"]))
-    for spec in data.get("spec", []):
-        rows[spec["name"]] = spec
-    return rows
-
-
 def list_table(header, lines):
     out = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header] + lines:
@@ -125,25 +82,25 @@ def list_table(header, lines):
 
 
 def cell(spec, values):
+    """The worst value of a row at one crossing, marked where it misses the row's limit."""
     if not values:
         return ""
     value = worst(spec, values)
-    return f"{value:.4g}" + ("" if met(spec, value) else " (missed)")
+    return number(value) + ("" if badness(spec, value) <= 0 else " (missed)")
 
 
-def document(rows, values, untrimmed, revision, commands):
+def document(rows, values, untrimmed, revision, commands, closings=()):
     found = {}
-    for name, where, value, netlist in values:
-        corner = where.split()[0]
+    for name, corner, value, netlist in values:
         found.setdefault(name, {}).setdefault(corner, []).append(value)
-    netlists = sorted({netlist for _, _, _, netlist in values + untrimmed})
     lines = []
     for name, spec in rows.items():
-        if name in found:
+        # a row that the specification sets at named corners alone has no limit at the crossings
+        if name in found and "corners" not in spec:
             lines.append([name, limit_text(spec)] + [cell(spec, found[name].get(corner)) for corner in CROSSINGS])
     codes = {}
-    for name, where, value, _ in untrimmed:
-        codes.setdefault(name, {}).setdefault(where.split()[0], []).append(value)
+    for name, corner, value, _ in untrimmed:
+        codes.setdefault(name, {}).setdefault(corner, []).append(value)
     untrimmed_lines = [[name, limit_text(rows[name])] + [cell(rows[name], codes[name].get(corner)) for corner in UNTRIMMED]
                        for name in ("converter", "converter_core_off") if name in codes]
     text = [
@@ -151,8 +108,15 @@ def document(rows, values, untrimmed, revision, commands):
         "=========",
         "",
         "Each block's shortest bench was run once at the crossings of the specification's supply, temperature",
-        "and process ranges, outside the sign-off. The table gives the worst figure of each row at each crossing,",
-        f"from the {', '.join(netlists)} netlists. A figure marked missed fails the row's limit there.",
+        "and process ranges, outside the sign-off. The table gives the worst figure of each row at each crossing.",
+        "A figure marked missed fails the row's limit there. The drawn opamp and capacitor pairs are simulated",
+        "from their extracted layout wherever a bench uses them, and the other blocks from their schematics; the",
+        "closing line of each run names the blocks taken from schematics:",
+        "",
+    ]
+    text += [f"- {closing}" for closing in closings]
+    text += [
+        "",
         "",
         "This page is written by scripts/crossings.py (`make crossings`) from the runs below, on revision",
         f"{revision}::",
@@ -178,6 +142,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", default="6")
     parser.add_argument("--output", default="doc/crossings.rst")
+    parser.add_argument("--reuse-runs", action="store_true",
+                        help="write the page from the runs already in build/crossings, after a change to the page alone")
     args = parser.parse_args(argv)
     try:
         WORK.mkdir(parents=True, exist_ok=True)
@@ -187,15 +153,24 @@ def main(argv=None):
                         "--samples", "0", "-j", args.jobs, "--out", str(WORK / "crossings")]
         untrimmed_run = ["signoff", "sim", str(CONFIG), "converter", "--corner", ",".join(UNTRIMMED),
                          "--at", "trim_fixed=8", "-j", args.jobs, "--out", str(WORK / "untrimmed")]
-        sim(crossing_run, WORK / "crossings.log")
-        sim(untrimmed_run, WORK / "untrimmed.log")
-        revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                                  text=True).stdout.strip() or "unknown"
-        text = document(rows_of(config), read_values(WORK / "crossings" / "spec" / "values.csv"),
+        # the revision that made the runs, kept beside them for a page written again later
+        stamp = WORK / "revision"
+        if not args.reuse_runs:
+            stamp.write_text(subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                                            text=True).stdout.strip() or "unknown")
+        logs = (WORK / "crossings.log", WORK / "untrimmed.log")
+        for command, log in zip((crossing_run, untrimmed_run), logs):
+            if args.reuse_runs:
+                check(log.read_text(), None, log)
+            else:
+                sim(command, log)
+        revision = stamp.read_text().strip()
+        text = document(load_rows(config), read_values(WORK / "crossings" / "spec" / "values.csv"),
                         read_values(WORK / "untrimmed" / "spec" / "values.csv"), revision,
-                        [" ".join(crossing_run), " ".join(untrimmed_run)])
+                        [" ".join(crossing_run), " ".join(untrimmed_run)],
+                        [log.read_text().strip().splitlines()[-1] for log in logs])
         Path(args.output).write_text(text)
-    except (CrossingError, SimError, OSError, KeyError, ValueError) as problem:
+    except (SimError, TableError, OSError, KeyError, ValueError) as problem:
         print(f"crossings: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -27,7 +27,8 @@ def load_rows(config):
     rows = {}
     include = data.get("include")
     if include:
-        rows.update(load_rows(config.parent.parent / include if not Path(include).is_absolute() else include))
+        # as in the sign-off, paths are relative to the project's root, where the scripts run
+        rows.update(load_rows(include))
     for spec in data.get("spec", []):
         rows[spec["name"]] = spec
     return rows
@@ -113,11 +114,12 @@ def table(rows, values):
     return "\n".join(lines) + "\n"
 
 
-def replace_block(text, block):
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        raise TableError("the document has no results table markers")
-    return pattern.sub(lambda match: BEGIN + "\n" + block + END, text)
+def replace_block(text, block, begin=BEGIN, end=END):
+    """The text with what stands between its one pair of markers replaced by the block."""
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.S)
+    if len(pattern.findall(text)) != 1:
+        raise TableError(f"the document needs one pair of the markers {begin} and {end}")
+    return pattern.sub(lambda match: begin + "\n" + block + end, text)
 
 
 def main(argv=None):

@@ -12,9 +12,9 @@ class SimError(RuntimeError):
 def check(log_text, exit_code, where):
     """A run stands when it ended with the tool's closing 'Not a sign-off' line, with exit code 0 (every
     row met) or 1 (some row missed, which these runs report rather than judge), and with no row left
-    without a value ('not measured')."""
+    without a value ('not measured'). An exit code of None (a log read again later) checks the log alone."""
     lines = log_text.strip().splitlines()
-    if exit_code not in (0, 1) or not lines or not lines[-1].startswith("Not a sign-off"):
+    if exit_code not in (0, 1, None) or not lines or not lines[-1].startswith("Not a sign-off"):
         raise SimError(f"the run did not finish (exit code {exit_code}), see {where}")
     unmeasured = [line for line in lines if line.startswith("row ") and ", not measured" in line]
     if unmeasured:

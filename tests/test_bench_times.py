@@ -45,8 +45,19 @@ def test_growth_is_extracted_over_schematic_in_both_orders():
 def test_place_needs_one_pair_of_markers(tmp_path):
     document = tmp_path / "README.md"
     document.write_text("# title\n")
-    with pytest.raises(bench_times.TimesError):
+    with pytest.raises(bench_times.TableError):
         bench_times.place(document, "table")
     document.write_text(f"a\n{bench_times.BEGIN}\nold\n{bench_times.END}\nb\n")
-    bench_times.place(document, f"{bench_times.BEGIN}\nnew\n{bench_times.END}")
+    bench_times.place(document, "new\n")
     assert document.read_text() == f"a\n{bench_times.BEGIN}\nnew\n{bench_times.END}\nb\n"
+
+
+def test_times_read_back_from_the_printed_lines():
+    rows = bench_times.read_times("residue: 939 s extracted, 644 s schematic\ntrim: 4 s extracted, 5 s schematic\n")
+    assert rows == [("residue", 939.0, 644.0), ("trim", 4.0, 5.0)]
+
+
+@pytest.mark.parametrize("text", ["", "residue: 939 s extracted\n", "residue: fast\n"])
+def test_garbled_times_logs_fail(text):
+    with pytest.raises(bench_times.TimesError):
+        bench_times.read_times(text)

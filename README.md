@@ -117,5 +117,30 @@ layout/core_layout.py draws the opamp and the capacitor pairs with klayout.db (`
 
 ## Run times
 
+The benches that do not simulate the drawn cells (trim, switch, comparator, clockgen) run the same
+netlists both ways, and their two columns differ only by the load of the machine. The loop, startup, mismatch
+and opamp_hold benches grow most with extraction, as they simulate the opamp with little else around it.
+
 <!-- run times, written by scripts/bench_times.py -->
+
+CPU time of each bench at tt (all its runs, mismatch samples included), from scripts/bench_times.py on revision 1fefb03, one bench after another while the crossings ran beside it. The
+extracted column simulates the drawn opamp and capacitor pairs from their extracted netlists, as the
+sign-off does; the schematic column runs the same bench with --schematic.
+
+| Bench | Extracted (CPU s) | Schematic (CPU s) | Growth |
+|---|---|---|---|
+| converter | 1616 | 914 | 1.77 x |
+| residue | 939 | 644 | 1.46 x |
+| noise | 49 | 28 | 1.75 x |
+| trim | 4 | 4 | 1.00 x |
+| startup | 21 | 6 | 3.50 x |
+| offstate | 290 | 134 | 2.16 x |
+| switch | 1 | 1 | 1.00 x |
+| comparator | 273 | 299 | 0.91 x |
+| clockgen | 31 | 34 | 0.91 x |
+| loop | 360 | 92 | 3.91 x |
+| opamp_hold | 250 | 88 | 2.84 x |
+| capture | 104 | 75 | 1.39 x |
+| mismatch | 97 | 28 | 3.46 x |
+
 <!-- end of run times -->
