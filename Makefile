@@ -36,9 +36,10 @@ signoff: rtl layout
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
-# CPU time of each bench at tt, extracted and schematic, into the README; CI_LOG is the log of `time .ci/run`
+# CPU time of each bench at tt, extracted and schematic, into the README; CI_LOG is the log of
+# `time .ci/run` and CI_RUN names that run
 times: rtl layout
-	$(PYTHON) scripts/bench_times.py --run "$(RUN)" $(if $(CI_LOG),--ci-log $(CI_LOG))
+	$(PYTHON) scripts/bench_times.py --run "$(RUN)" $(if $(CI_LOG),--ci-log $(CI_LOG) --ci-run "$(CI_RUN)")
 
 pending:
 	@cat signoff/pending

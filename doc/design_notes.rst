@@ -258,7 +258,7 @@ reads 149.62 and -149.62 mV on the design and 540.31 and -540.31 mV on a copy wi
 
 **Run time of the loop bench.** The loop bench found the common-mode control that centres the outputs by
 thirty bisection steps, three times, and each operating point started from nothing (3.7 s at tt with the
-extracted opamp), and a clean-clone CI run took 199 CPU-min, at its bound. A dc sweep of the control would
+extracted opamp), and the clean-clone CI run of revision 130f320 took 199 CPU-min, at its bound. A dc sweep of the control would
 start each point from the last, but under the sign-off's simulator settings every point fell back to gmin
 stepping; a servo on the control kept the operating point from converging; regula falsi needed 12 points
 in place of 30, but at fast_hot the ac run's own operating point then failed to converge with KLU, and the

@@ -82,7 +82,7 @@ def read_times(log_text):
     return rows
 
 
-def table(rows, ci, run_name):
+def table(rows, ci, run_name, ci_run=""):
     out = ["",
            f"CPU time of each bench at tt (all its runs, mismatch samples included), from {run_name}. The",
            "extracted column simulates the drawn opamp and capacitor pairs from their extracted netlists, as the",
@@ -93,8 +93,8 @@ def table(rows, ci, run_name):
         out.append(f"| {bench} | {extracted:.0f} | {schematic:.0f} | {growth} |")
     if ci:
         wall, cpu = ci
-        out += ["", f"The whole CI run (.ci/run on a clean clone, 8 cores) took {wall / 60:.1f} min of wall time and "
-                f"{cpu / 60:.0f} CPU-min ({run_name})."]
+        out += ["", f"The whole CI run ({ci_run}, 8 cores) took {wall / 60:.1f} min of wall time and "
+                f"{cpu / 60:.0f} CPU-min."]
     return "\n".join(out) + "\n\n"
 
 
@@ -107,6 +107,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/adc.toml")
     parser.add_argument("--ci-log", help="log of `time .ci/run` on a clean clone")
+    parser.add_argument("--ci-run", default="", help="names the CI run of --ci-log")
     parser.add_argument("--run", required=True, help="names the runs, for example the revision")
     parser.add_argument("--document", default="README.md")
     parser.add_argument("--from-log", help="take the bench times from the printed lines of an earlier run")
@@ -124,7 +125,9 @@ def main(argv=None):
                 rows.append((bench, extracted, schematic))
                 print(f"{bench}: {extracted:.0f} s extracted, {schematic:.0f} s schematic", flush=True)
         ci = ci_times(Path(args.ci_log).read_text()) if args.ci_log else None
-        place(args.document, table(rows, ci, args.run))
+        if ci and not args.ci_run:
+            raise TimesError("--ci-log needs --ci-run to name the run")
+        place(args.document, table(rows, ci, args.run, args.ci_run))
     except (TimesError, TableError, SimError, OSError, KeyError) as problem:
         print(f"bench_times: {problem}", file=sys.stderr)
         return 1

@@ -89,7 +89,27 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(rows, values):
+def extracted_cells(spec_dir, bench):
+    """The cells that a bench simulated from their extracted layout, from the headers of its run folders."""
+    files = sorted(Path(spec_dir, bench).glob("*/cells.spice"))
+    if not files:
+        raise TableError(f"{Path(spec_dir, bench)}: no run folder with cells.spice")
+    names = set()
+    for path in files:
+        names.update(re.findall(r"(?m)^\* (\w+), extracted by ", path.read_text()))
+    return names
+
+
+def netlist_label(netlists, extracted):
+    """What a row simulated: the cells taken from layout, and whether any block came from its schematic."""
+    if not extracted:
+        return ", ".join(sorted(netlists))
+    drawn = ", ".join(sorted(extracted)) + " extracted"
+    return drawn + (", other blocks schematic" if "schematic" in netlists else "")
+
+
+def table(rows, values, extracted=None):
+    """The results table; extracted maps a row to the cells that its bench simulated from layout."""
     found = {}
     for name, corner, value, netlist in values:
         if name not in rows:
@@ -109,7 +129,7 @@ def table(rows, values):
         for corner in CORNERS:
             corner_values = found[name]["corners"].get(corner)
             cells.append(number(worst(spec, corner_values)) if corner_values else "")
-        netlist = ", ".join(sorted(found[name]["netlists"]))
+        netlist = netlist_label(found[name]["netlists"], (extracted or {}).get(name, set()))
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {netlist} |")
     return "\n".join(lines) + "\n"
 
@@ -130,7 +150,15 @@ def main(argv=None):
     parser.add_argument("--document", help="write the table between the markers of this file")
     args = parser.parse_args(argv)
     try:
-        block = f"From `{args.run}`.\n\n" + table(load_rows(args.config), read_values(args.values))
+        rows = load_rows(args.config)
+        values = read_values(args.values)
+        spec_dir = Path(args.values).parent
+        extracted = {}
+        for name in {value[0] for value in values}:
+            if name not in rows or "figure" not in rows[name]:
+                raise TableError(f"row {name!r} has no figure in {args.config}")
+            extracted[name] = extracted_cells(spec_dir, rows[name]["figure"].split(".")[0])
+        block = f"From `{args.run}`.\n\n" + table(rows, values, extracted)
         if args.document:
             path = Path(args.document)
             path.write_text(replace_block(path.read_text(), block))

@@ -104,3 +104,23 @@ def test_block_replaces_only_the_table(tmp_path):
     text = f"intro\n{results_table.BEGIN}\nold\n{results_table.END}\noutro\n"
     new = results_table.replace_block(text, "new\n")
     assert new == f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\noutro\n"
+
+
+def test_extracted_cells_come_from_the_run_folders(tmp_path):
+    for corner, header in (("tt", "* opamp, extracted by Magic\n"), ("fast_hot", "* cap_pairs, extracted by Magic\n")):
+        folder = tmp_path / "residue" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench residue\n" + header + "* bias_gen\n")
+    assert results_table.extracted_cells(tmp_path, "residue") == {"opamp", "cap_pairs"}
+
+
+def test_a_bench_without_run_folders_fails(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.extracted_cells(tmp_path, "residue")
+
+
+def test_netlist_labels():
+    assert results_table.netlist_label({"schematic"}, {"opamp", "cap_pairs"}) == \
+        "cap_pairs, opamp extracted, other blocks schematic"
+    assert results_table.netlist_label({"extracted"}, {"opamp"}) == "opamp extracted"
+    assert results_table.netlist_label({"schematic"}, set()) == "schematic"

@@ -40,14 +40,50 @@ conversions BIAS_EN holds every bias line at its rail.
 ## Results
 
 The table below is written by scripts/results_table.py from spec/values.csv of the sign-off run that it
-names. Each row gives the worst figure at each corner, and the last column says whether the benches
-simulated the schematic or the extracted core (the opamp and both capacitor pairs are drawn; the other
-blocks are simulated from their schematics). Every bench that uses the bias generator first finds the fuse
+names. Each row gives the worst figure at each corner, and the last column names the cells that its bench
+simulated from their extracted layout, read from the headers of the run's netlists (the opamp and both
+capacitor pairs are drawn; the other blocks are simulated from their schematics; "configured" marks the
+switch bench, which includes the schematic of its gates itself). Every bench that uses the bias generator first finds the fuse
 code that the trim procedure picks at 27 C for the corner's process and supply (8 at tt, 13 at slow_cold,
 2 at fast_hot), and runs at that code, so every row is a trimmed die. The untrimmed die, at code 8
 everywhere, is checked once in doc/crossings.rst.
 
 <!-- results table, written by scripts/results_table.py -->
+From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision fdf0f1c, 2026-12-21`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| residue_error | at most 0.3 mV | 0.0771 | 0.1713 | 0.1037 | cap_pairs, opamp extracted, other blocks schematic |
+| noise | at most 200 uV | 180.9 | 166.9 | 192.7 | cap_pairs, opamp extracted, other blocks schematic |
+| comparator_threshold | at most 60 mV | 15.88 | 18.62 | 14.38 | schematic |
+| bias_trim | at most 5 % | 0.6965 | 0.467 | 0.222 | schematic |
+| startup | at most 400 ns | 106.4 | 106 | 59.81 | opamp extracted, other blocks schematic |
+| opamp_phase_margin | at least 60 deg | 81.33 | 89.72 | 80.9 | opamp extracted, other blocks schematic |
+| boost_phase_margin | at least 45 deg | 60.34 | 61.22 | 60.22 | opamp extracted, other blocks schematic |
+| cmfb_phase_margin | at least 45 deg | 81.97 | 87.12 | 82.17 | opamp extracted, other blocks schematic |
+| converter_typical | at most 2 LSB | 0.1 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| converter | at most 2 LSB | 0.1 | 0.9 | 0.9 | cap_pairs, opamp extracted, other blocks schematic |
+| converter_core_off | at most 1 % | 0.04412 | 0.07041 | 0.05122 | cap_pairs, opamp extracted, other blocks schematic |
+| power | at most 3.2 mW | 1.063 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| off_current_stretch | at most 1 uA | 0.06785 | 0.0306 | 0.2736 | cap_pairs, opamp extracted, other blocks schematic |
+| off_current_typical | at most 0.15 uA | 0.001284 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| switch_on_resistance | at most 1 kohm | 0.2163 | 0.7711 | 0.1622 | configured |
+| clock_gap | at least 1.5 ns | 2.683 | 3.57 | 2.273 | schematic |
+| clock_gap_max | at most 5 ns | 2.784 | 3.833 | 2.352 | schematic |
+| clock_early_lead | at least 0.5 ns | 1.182 | 1.568 | 0.979 | schematic |
+| decision_margin | at least 0 ns | 1.343 | 1.822 | 1.116 | schematic |
+| comparator_nominal | at most 10 mV | 0.375 | 0.625 | 0.125 | schematic |
+| opamp_power_on | at most 8 ns | 9.613 | 16.31 | 7.304 | opamp extracted, other blocks schematic |
+| capture_margin | at least 10 ns | 44.94 | 43.02 | 45.81 | cap_pairs, opamp extracted, other blocks schematic |
+| residue_stored_error | at most 0.3 mV | 0.0789 | 0.5713 | 0.1147 | cap_pairs, opamp extracted, other blocks schematic |
+| top_plate_switch_resistance | at most 4.5 kohm | 1.608 | 3.915 | 1.093 | configured |
+| opamp_offset | at least -10 and at most 10 mV | 1.865 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| pair_a_ratio | at least -0.15 and at most 0.15 % | 0.03159 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| pair_b_ratio | at least -0.15 and at most 0.15 % | 0.02575 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| opamp_dc_gain | at least 85 dB | 92.44 | 90.33 | 87.68 | opamp extracted, other blocks schematic |
+| opamp_bias_startup | at most 400 ns | 121.4 | 228 | 92.81 | opamp extracted, other blocks schematic |
+| residue_fast_low_supply | at most 0.3 mV |  |  | 0.1832 | cap_pairs, opamp extracted, other blocks schematic |
+| residue_slow_hot | at most 0.3 mV |  | 0.0763 |  | cap_pairs, opamp extracted, other blocks schematic |
 <!-- end of results table -->
 
 The opamp and the capacitor pairs also sign off alone, drawn and extracted, in signoff/opamp.toml (main
@@ -67,7 +103,7 @@ netgen, KLayout, Python 3 with numpy, scipy, pytest and klayout, and the sky130A
 `make signoff` runs every bench at every corner and ends with one line, and only SIGNOFF PASS is signed
 off. `make BENCH CORNER=slow_cold` runs one bench at one corner, `make layout` writes the GDS of the drawn
 cells under build/gds, and `make crossings` runs each block's shortest bench at the crossings of the
-supply, temperature and process ranges and writes doc/crossings.rst. `make times RUN=... CI_LOG=...` runs
+supply, temperature and process ranges and writes doc/crossings.rst. `make times RUN=... CI_LOG=... CI_RUN=...` runs
 every bench at tt, extracted and on the schematic, and writes the run-times table below. CI runs .ci/run, which installs what
 it uses, runs the tests and the sign-off of each configuration, and prints signoff/pending.
 
@@ -142,5 +178,7 @@ sign-off does; the schematic column runs the same bench with --schematic.
 | opamp_hold | 250 | 88 | 2.84 x |
 | capture | 104 | 75 | 1.39 x |
 | mismatch | 97 | 28 | 3.46 x |
+
+The whole CI run (.ci/run on a clean clone of revision fdf0f1c with an empty HOME, 8 cores) took 27.1 min of wall time and 178 CPU-min.
 
 <!-- end of run times -->
