@@ -1,9 +1,9 @@
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := converter residue noise comparator trim offstate startup switch clockgen loop opamp_hold capture mismatch
+BENCHES := converter residue noise comparator trim offstate startup switch clockgen loop opamp_hold capture mismatch logic model agreement
 
-.PHONY: all rtl layout test signoff crossings times pending $(BENCHES) clean
+.PHONY: all rtl layout test signoff crossings times pending flow $(BENCHES) clean
 
 all: rtl layout
 
@@ -40,6 +40,10 @@ crossings: rtl layout
 # `time .ci/run` and CI_RUN names that run
 times: rtl layout
 	$(PYTHON) scripts/bench_times.py --run "$(RUN)" $(if $(CI_LOG),--ci-log $(CI_LOG) --ci-run "$(CI_RUN)")
+
+# the controller through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
 
 pending:
 	@cat signoff/pending

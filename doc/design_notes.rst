@@ -419,3 +419,51 @@ node now has 18.0 fF to VSS, 9.0 fF to the other summing node of its pair and 8.
 the other pair, the same on both sides, and the same bench reads 0.110 mV at tt and 0.351 mV at slow_cold
 (0.174 mV with the schematic and its estimated wire loads), so the residue row now misses at slow_cold
 as well as at fast_hot.
+
+Behavioural model
+-----------------
+
+The model (model/, run by `signoff sim signoff/adc.toml model`) takes its parameters from short decks of its
+own in the run's folder, at the run's corner, with the drawn opamp and capacitor pairs extracted. The notes
+below give what failed while those decks were built. Figures marked "by hand" come from ngspice on copies of
+the decks that `signoff sim signoff/adc.toml model --corner tt` wrote, at tt, extracted.
+
+**Trim search around a whole residue stage.** Each deck first included benches/trim_code.inc, whose search
+takes its operating points on the whole circuit of the deck and then resets it. In the hold deck that was
+about 30 s of the 85 s of CPU (by hand). The search now runs once in a deck of its own, with the replica bias
+generator alone, and the other decks take the code it prints. The hold deck then took 53 s.
+
+**Hold deck with its own switch timing.** The first hold deck drove every switch of the pairs from its own
+control waveform, each through one mdac driver, so the hold switch, the reference switches and the feedback
+switch of pair A opened on the same edge at the end of the first hold. The charge of the reference switches
+reached the floating summing node, which keeps it into the next hold on about 0.40 pF of opamp input and
+switches, and the second hold read 2.83 mV low for a 0.6 V step (by hand). In the core each reference switch
+opens a NAND gate and a driver after its hold switch. The deck now runs the core's own switch block, clock
+generator and comparators, with the digits forced by swapping comparator references as in the residue bench,
+and the same hold reads 0.38 mV high.
+
+**Pair A sampled nothing.** The hold deck starts from an operating point in the sample phase, with the bias
+and the clock running, which stands for a settled lead. With the switch block enabled in that operating point,
+a .nodeset did not keep pair B's residue-mode latch in its reset state, so the mux and the input switches of
+pair A stayed off and pair A held 19 uV for a 0.3 V input (by hand). The switch block's BIAS_EN is now low in
+the operating point and rises 0.3 ns into the run, which clears its latches as a lead does.
+
+**Feedback factor read at 10 Hz.** The gain deck first read the feedback factor of pair A's hold at 10 Hz,
+where the leakage of the summing nodes shares the divider with the capacitors, and it read 1.31. At 100 kHz it
+reads 0.343 at tt, which leaves 403 fF of opamp input and switch capacitance on each summing node beside the
+57 fF that the drawn pair puts there. The opamp's gain is still read at 10 Hz.
+
+**Run time of the hold deck.** With the default solver the hold deck took 53 s of CPU, and 29 s with KLU and
+without the initial Newton iterations, for stored residues that differ by less than 1 nV (by hand). The
+deck keeps KLU, as the residue and converter decks do.
+
+**Second hold depends on the first.** The stored residue of the second hold, against the static hold of the
+model with the drawn pairs, the simulated gain and the feedback factor, reads -1.14 mV when the first hold
+ended at +0.6 V (input 0 V, digits -1 and +1) and +0.38 mV when it ended at 0 V (input 0.3 V, digits +1 and -1
+or +1 and +1, steps of +0.6 and -0.6 V), at tt. Two more cases by hand read +0.22 mV after a first residue of
++0.3 V and -0.14 mV after -0.3 V. Neither a term in the step nor one in the first residue fits all five, and
+the charge equations of the drawn pairs and their couplings leave no differential charge of that size. This
+was not traced further. The model keeps an offset and a slope in the step for the later holds, fitted by least
+squares over its three cases, and prints the largest residual of the fit as later_fit_residual_mv: 1.02 mV at
+tt, 1.24 mV at slow_cold and 0.71 mV at fast_hot (`signoff sim signoff/adc.toml model --corner
+tt,slow_cold,fast_hot`). A residue error of 1 mV in the second hold is 0.25 mV at the input, 0.2 LSB.

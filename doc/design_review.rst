@@ -62,7 +62,8 @@ First review
      - medium
      - One digit latch for each pair, and an output latch for the controller (see case 1 of the second
        review), read half a cycle inside its validity.
-     - capture bench and its row capture_margin; the timing of the flow is not built yet
+     - capture bench and its row capture_margin; the flow times the digit inputs from the window that the
+       capture bench reads (flow rows flow_setup_slack and flow_hold_slack)
    * - R7
      - A late decision leaves the previous digit on the reference switches, and kicks the summing node
        0.54 V the wrong way.
@@ -91,7 +92,8 @@ First review
      - medium
      - Low-Vt switches, and the model takes the switch on-resistance over the signal range from a block
        simulation at each corner.
-     - not built yet (the model)
+     - model bench: the on-resistance of the sampling gate over 0.6 to 1.2 V at each corner sets each side's
+       tracking time constant in the model, whose SNDR with the input near fs/2 is held by the row sndr
    * - R11
      - The 1% off-current row allows 17 uA, ten times the conversion power at 1 kS/s.
      - medium
@@ -118,15 +120,16 @@ Second review
        controller reads it, and a digit stays readable from early in its hold phase to early in the next.
      - capture bench and its row capture_margin. At tt (``signoff sim signoff/adc.toml capture --corner
        tt``, schematic) the read lies 44.9 ns after D1 is valid and 54.9 ns before it changes, while the
-       digit latch clears 4.6 ns after the read. The flow's input delays are not built yet.
+       digit latch clears 4.6 ns after the read. The flow's input delays come from the least window of
+       the three corners (43.0 ns before the read, 54.0 ns after it).
    * - 2
      - A START pulse in cycles 1 to 19 has no defined result, and a host that answers DONE with a pulse
        can wait forever or convert too fast.
      - medium
      - A START seen during cycles 1 to 19 is remembered and starts a conversion at cycle 20.
-     - the controller. One throwaway Icarus run, not kept, showed a pulse in cycle 11 starting the next
-       conversion 20 cycles after the first, and a held START converting every 20 cycles. The case in the
-       logic bench is not built yet.
+     - logic bench and its row logic_bench: pulses of 1, 2 and 11 cycles in each of cycles 1 to 19 must
+       start the next conversion exactly at cycle 20, and 300 DONEs are answered with a one-cycle pulse
+       (see also case 10).
    * - 3
      - Every binding row passes with an off current that stops power scaling near 10 kS/s.
      - medium
@@ -211,3 +214,14 @@ benches. Each finding is repaired, and the last column names the run, row or tes
      - low
      - The comment on the changed line claims nothing.
      - tests/faults/comparator_cref_size.patch
+   * - 10
+     - A START wider than one cycle converted twice. A request was remembered whenever START was high outside
+       cycle 19, which includes the edge that ends cycle 0, so START raised at 110 ns and dropped at 260 ns
+       (rising CLK edges at 50, 150 and 250 ns) started a second conversion at 2150 ns, and a host that holds
+       START until DONE always got one conversion more.
+     - high
+     - Only a rising edge of START (low at one rising CLK edge and high at the next) seen during a conversion
+       is remembered for cycle 20. A held START still converts back to back by its level at cycle 19.
+     - logic bench and its row logic_bench: pulses of 1, 2 and 11 cycles, a held START dropped in each of
+       cycles 0, 1, 7, 10, 18 and 19, and pulses in each of cycles 1 to 19. ``signoff sim signoff/adc.toml
+       logic`` prints failures = 0 with the repaired controller and 2829 with the previous one.

@@ -23,6 +23,7 @@ module adc_ctrl (
   logic        busy;
   logic [4:0]  cycle;
   logic        pending;
+  logic        start_previous;
   logic        bias_rise;
   logic        bias_fall;
   logic signed [11:0] sum_a;
@@ -64,6 +65,7 @@ module adc_ctrl (
       busy      <= 1'b0;
       cycle     <= '0;
       pending   <= 1'b0;
+      start_previous <= 1'b0;
       bias_rise <= 1'b0;
       AMP_EN    <= 1'b0;
       CLK_EN    <= 1'b0;
@@ -74,8 +76,10 @@ module adc_ctrl (
       busy  <= busy_next;
       cycle <= cycle_next;
 
-      // a request seen while busy starts the next conversion after cycle 19
-      if (busy && cycle != LAST_CYCLE && START)
+      // only a rising edge of START is kept for cycle 20, because a START still high from cycle 0 is
+      // the request of this conversion, and a held START goes on by its level at cycle 19
+      start_previous <= START;
+      if (busy && cycle != LAST_CYCLE && START && !start_previous)
         pending <= 1'b1;
       else if (busy && cycle == LAST_CYCLE)
         pending <= 1'b0;

@@ -100,12 +100,27 @@ def extracted_cells(spec_dir, bench):
     return names
 
 
-def netlist_label(netlists, extracted):
-    """What a row simulated: the cells taken from layout, and whether any block came from its schematic."""
+def has_cells(spec_dir, bench):
+    """Whether a bench's runs simulated any cell; the logic and flow benches run RTL alone."""
+    return any(".subckt" in path.read_text().lower()
+               for path in Path(spec_dir, bench).glob("*/cells.spice"))
+
+
+def netlist_label(netlists, extracted, spec=None):
+    """What a row simulated: the cells taken from layout, and whether any block came from its schematic.
+
+    extracted is None for a bench that simulated no cell. A row judged on the model says so ahead of the
+    netlists that gave the model its parameters."""
+    if extracted is None:
+        return "RTL"
     if not extracted:
-        return ", ".join(sorted(netlists))
-    drawn = ", ".join(sorted(extracted)) + " extracted"
-    return drawn + (", other blocks schematic" if "schematic" in netlists else "")
+        label = ", ".join(sorted(netlists))
+    else:
+        label = ", ".join(sorted(extracted)) + " extracted"
+        label += ", other blocks schematic" if "schematic" in netlists else ""
+    if spec is not None and "(model)" in spec.get("about", ""):
+        label = "model, parameters from " + label
+    return label
 
 
 def table(rows, values, extracted=None):
@@ -129,8 +144,9 @@ def table(rows, values, extracted=None):
         for corner in CORNERS:
             corner_values = found[name]["corners"].get(corner)
             cells.append(number(worst(spec, corner_values)) if corner_values else "")
-        netlist = netlist_label(found[name]["netlists"], (extracted or {}).get(name, set()))
-        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {netlist} |")
+        netlist = netlist_label(found[name]["netlists"], (extracted or {}).get(name, set()), spec)
+        title = name + (" (stretch)" if spec.get("stretch") else "")
+        lines.append(f"| {title} | {limit_text(spec)} | " + " | ".join(cells) + f" | {netlist} |")
     return "\n".join(lines) + "\n"
 
 
@@ -157,7 +173,9 @@ def main(argv=None):
         for name in {value[0] for value in values}:
             if name not in rows or "figure" not in rows[name]:
                 raise TableError(f"row {name!r} has no figure in {args.config}")
-            extracted[name] = extracted_cells(spec_dir, rows[name]["figure"].split(".")[0])
+            bench = rows[name]["figure"].split(".")[0]
+            names = extracted_cells(spec_dir, bench)
+            extracted[name] = names if names or has_cells(spec_dir, bench) else None
         block = f"From `{args.run}`.\n\n" + table(rows, values, extracted)
         if args.document:
             path = Path(args.document)

@@ -122,7 +122,8 @@ class FileReadings:
 
     def __call__(self, code):
         if code not in self.values:
-            raise ReadingError(f"{self.path}: no reading for code {code}")
+            raise ReadingError(f"{self.path}: no reading for code {code}; set TRIM[3:0] = "
+                               f"{code:0{BITS}b}, read IBIAS_TEST and add '{code} <amperes>' to the record")
         return self.values[code]
 
 
@@ -206,12 +207,17 @@ class SpiceReadings:
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--readings", metavar="FILE", help="tester record of 'code amperes' lines")
-    source.add_argument("--spice", nargs=2, metavar=("HEADER", "NETLIST"),
+    parser.add_argument("record", nargs="?", metavar="READINGS", help="tester record of 'code amperes' lines")
+    parser.add_argument("--readings", metavar="FILE", help="the same record, by option")
+    parser.add_argument("--spice", nargs=2, metavar=("HEADER", "NETLIST"),
                         help="simulate the readings: model header and cell netlist to include")
     parser.add_argument("--workdir", default="build/trim", help="folder for simulation decks")
     args = parser.parse_args(argv)
+    sources = [given for given in (args.record, args.readings, args.spice) if given]
+    if len(sources) != 1:
+        print("trim: give exactly one of READINGS, --readings FILE or --spice HEADER NETLIST", file=sys.stderr)
+        return 2
+    args.readings = args.readings or args.record
 
     try:
         if args.readings:

@@ -124,3 +124,30 @@ def test_netlist_labels():
         "cap_pairs, opamp extracted, other blocks schematic"
     assert results_table.netlist_label({"extracted"}, {"opamp"}) == "opamp extracted"
     assert results_table.netlist_label({"schematic"}, set()) == "schematic"
+
+
+def test_model_and_rtl_labels():
+    model = {"name": "sndr", "min": 54, "about": "SNDR, worst of 20 seeds (model)"}
+    assert results_table.netlist_label({"schematic"}, {"opamp"}, model) == \
+        "model, parameters from opamp extracted, other blocks schematic"
+    assert results_table.netlist_label({"configured"}, None) == "RTL"
+    assert results_table.netlist_label({"schematic"}, {"opamp"}, {"name": "noise", "about": "noise"}) == \
+        "opamp extracted, other blocks schematic"
+
+
+def test_benches_without_cells_are_told_apart(tmp_path):
+    empty = tmp_path / "logic" / "tt"
+    empty.mkdir(parents=True)
+    (empty / "cells.spice").write_text("* The cells of bench logic")
+    full = tmp_path / "trim" / "tt"
+    full.mkdir(parents=True)
+    (full / "cells.spice").write_text("* bias_gen\n.subckt bias_gen A B\n.ends\n")
+    assert not results_table.has_cells(tmp_path, "logic")
+    assert results_table.has_cells(tmp_path, "trim")
+
+
+def test_stretch_rows_are_marked(tmp_path):
+    config = write(tmp_path, "config.toml", CONFIG + '\n[[spec]]\nname = "gain"\nmin = 56\nstretch = true\n')
+    values = values_file(tmp_path, ["gain,tt,57,dB,schematic"])
+    text = results_table.table(results_table.load_rows(config), results_table.read_values(values))
+    assert "| gain (stretch) | at least 56 |" in text

@@ -131,6 +131,18 @@ def test_record_from_simulation(capsys):
     assert "fuse code = 8 (TRIM[3:0] = 1000)" in capsys.readouterr().out
 
 
+def test_record_by_position(capsys):
+    status = trim.main([os.path.join(CASES, "trim_readings_tt.txt")])
+    assert status == 0
+    assert "fuse code = 8 (TRIM[3:0] = 1000)" in capsys.readouterr().out
+
+
+def test_record_and_simulation_together(capsys):
+    record = os.path.join(CASES, "trim_readings_tt.txt")
+    assert trim.main([record, "--spice", "header.spice", "cells.spice"]) != 0
+    assert trim.main([]) != 0
+
+
 def write_record(tmp_path, lines):
     path = tmp_path / "record.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -140,7 +152,9 @@ def write_record(tmp_path, lines):
 def test_record_missing_code(tmp_path, capsys):
     path = write_record(tmp_path, ["8 20.123e-6", "4 16.554e-6", "6 18.210e-6"])
     assert trim.main(["--readings", path]) != 0
-    assert "no reading for code 7" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "no reading for code 7" in error
+    assert "TRIM[3:0] = 0111" in error
 
 
 @pytest.mark.parametrize("line", ["7 19.15e-6 extra", "seven 19.15e-6", "7 19.15", "7 nan",

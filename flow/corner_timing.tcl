@@ -1,0 +1,18 @@
+# one corner's libraries only, so nothing of the other corner enters its clock latency
+set corner $::env(TIMING_CORNER)
+foreach library $::env([string toupper $corner]_LIB_FILES) {
+  read_liberty $library
+}
+read_db $::env(RESULTS_DIR)/6_final.odb
+set ::clock_tree_built 1
+read_sdc $::env(SDC_FILE)
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+puts "check_setup begin"
+check_setup -verbose
+puts "check_setup end"
+
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_checks -path_delay min -format full_clock_expanded -digits 4
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4

@@ -1,0 +1,1 @@
+"""Behavioural model of the algorithmic converter, with parameters from block simulations."""

@@ -90,16 +90,23 @@ The opamp and the capacitor pairs also sign off alone, drawn and extracted, in s
 loop phase margin) and signoff/cap_pairs.toml (ratio of each pair and their difference), with DRC in the
 kit's KLayout deck and Magic's rules and LVS by Magic and netgen.
 
-Rows still missed, with their figures and attempts, and the parts not built yet (the Python model and its
-agreement, the controller's logic bench, reset test and flow, the datasheet) are listed in signoff/pending.
+Rows still missed, with their figures and attempts, are listed in signoff/pending with the rows missed at
+the crossings.
 
 ## Running
 
     make converter      # the whole converter at tt; prints the code of each of the five inputs
+    make model          # the model's SNDR near fs/2 at tt, with its parameters simulated first
+    make logic          # the controller's self-checking testbench and reset test (Icarus)
+    make flow           # the controller through the OpenROAD flow on sky130hd, into build/flow
     make test           # the project's own tests (pytest)
+    python3 scripts/trim.py READINGS    # the fuse code from tester readings (doc/datasheet.md)
 
 The sign-off needs `signoff`, the project's sign-off tool, with ngspice, Icarus Verilog, Verilator, Magic,
-netgen, KLayout, Python 3 with numpy, scipy, pytest and klayout, and the sky130A PDK under $PDK_ROOT.
+netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under $FLOW_HOME, Python 3 with numpy,
+scipy, pytest and klayout, and the sky130A PDK under $PDK_ROOT. `python3 scripts/datasheet.py RUN_DIR --run
+"..."` writes the datasheet's tables and plots from the folder of one sign-off run, and needs matplotlib
+besides, which the sign-off does not use.
 `make signoff` runs every bench at every corner and ends with one line, and only SIGNOFF PASS is signed
 off. `make BENCH CORNER=slow_cold` runs one bench at one corner, `make layout` writes the GDS of the drawn
 cells under build/gds, and `make crossings` runs each block's shortest bench at the crossings of the
@@ -123,8 +130,9 @@ it uses, runs the tests and the sign-off of each configuration, and prints signo
 | DONE | out | One-cycle pulse in cycle 10, DOUT valid |
 | VDDA, VDDD, VSS | supply | Analog supply, logic supply, common ground |
 
-A held START converts every 20 cycles (500 kS/s). A START pulse seen while a conversion runs starts the
-next one at cycle 20, so a host may answer DONE with a pulse.
+A held START converts every 20 cycles (500 kS/s). A rising edge of START seen while a conversion runs starts
+the next one at cycle 20, so a START pulse of any width below 20 cycles gives one conversion and a host may
+answer DONE with a pulse. doc/datasheet.md gives the timing, the power against rate and the trim procedure.
 
 ## Layout
 
@@ -144,12 +152,14 @@ layout/core_layout.py draws the opamp and the capacitor pairs with klayout.db (`
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a block; adc_core.sp connects them |
 | rtl/adc_ctrl.sv | The controller |
-| benches/ | ngspice decks and the trim search that each bench includes |
+| benches/ | ngspice decks, the trim search that each bench includes, the controller's testbenches and the command benches (trim, model, logic, flow) |
 | layout/ | The layout script of the drawn cells |
-| scripts/ | The trim procedure, the converter's figures, the results table, the crossing runs, the run times, the layout pictures |
+| model/ | The Python model of the converter and the block simulations that give its parameters |
+| flow/ | The controller's design configuration and constraints for the OpenROAD flow |
+| scripts/ | The trim procedure, the converter's figures, the results table, the datasheet tables and plots, the crossing runs, the run times, the layout pictures |
 | tests/ | pytest tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| doc/ | Design review, design notes, crossings and layout pictures |
+| doc/ | Datasheet, design review, design notes, crossings, plots and layout pictures |
 
 ## Run times
 

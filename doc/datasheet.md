@@ -1,0 +1,171 @@
+# bogcycle-adc datasheet
+
+bogcycle-adc is a 10-bit algorithmic (cyclic) ADC hard macro on SKY130 (sky130A). It converts a 1.2 V p-p
+differential input at up to 500 kS/s from a 10 MHz clock, on a 1.7 to 1.9 V supply over -40 to 125 C.
+The analog core is fully off between conversions and powers on at the start of each one, so the power
+falls with the conversion rate down to 1 kS/s with no change of bias current.
+
+One residue amplifier and two pairs of equal 0.5 pF MIM capacitors make every residue. Pair A samples
+the input with the amplifier off. The amplifier then powers on and amplifies on pair A while pair B
+samples its output, and the two pairs swap roles every clock phase. Two switched-capacitor comparators
+at plus and minus Vref/4 decide each 1.5-bit digit, and the controller adds the redundant digits into
+the output code.
+
+Every figure in this datasheet comes from simulation. A figure marked "model" comes from the Python
+model of the converter with parameters that the same run simulated at the same corner, "schematic" from
+the SPICE netlists of the blocks, and "extracted" from the drawn opamp and capacitor pairs extracted
+with Magic. Nothing here was measured on silicon.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VINP, VINN | analog in | Differential input, common mode 0.9 V, full scale plus and minus Vref |
+| VREFP, VREFN | analog in | 1.2 V and 0.6 V, so Vref = 0.6 V; each decoupled on chip by 40 pF |
+| VCM | analog in | 0.9 V common mode, decoupled on chip by 40 pF |
+| IBIAS_TEST | analog out | Cascoded 1:1 mirror of the 20 uA master bias current, for trim; hold the pin between 0.5 and 1.2 V |
+| CLK | in | 10 MHz clock, 50% duty cycle |
+| RST_N | in | Asynchronous reset, active low |
+| START | in | Convert request, sampled on the rising edge of CLK |
+| TRIM[3:0] | in | Bias trim code from fuses |
+| TEST_BIAS | in | Holds the bias generator on for trim |
+| DOUT[9:0] | out | Output code, offset binary |
+| DONE | out | One-cycle pulse, DOUT valid |
+| VDDA, VDDD | supply | Analog supply and logic supply, 1.7 to 1.9 V |
+| VSS | supply | Common ground |
+
+The references must come from sources of 50 ohm or less. The core draws charge from them at the start
+of every hold, and the on-chip decoupling restores it within the phase.
+
+## Operation
+
+### Conversion sequence
+
+A conversion takes 20 cycles of CLK (2 us). Cycle 0 starts at the rising edge of CLK at which START is
+seen. Phase 1 of a cycle is CLK high and phase 2 is CLK low.
+
+| Cycles | State | Bias | Amplifier | Pair A | Pair B |
+|---|---|---|---|---|---|
+| 0 to 3, and phase 1 of 4 | lead | on | off | tracks the input | plates reset to VCM |
+| phase 2 of 4 | sample | on | off | tracks the input, the comparators decide D1 | plates reset to VCM |
+| 5 to 9 | residue | on | on | holds in phase 1, tracks the output in phase 2 | the opposite |
+| 10 | done | off | off | idle | idle |
+| 11 to 19 | off | off | off | idle | idle |
+
+The input is sampled when pair A's bottom plates open at the end of cycle 4. The first hold starts at the
+rising edge of cycle 5 with the amplifier off, so the amplifier must power on and settle within that
+phase. The holds of cycles 5 to 9 compute the nine residues V(k) = 2 V(k-1) - D(k) Vref, and each
+digit D(k) is -1, 0 or +1.
+
+### Output code
+
+The controller sums the raw code R = sum of D(k) 2^(10-k) over k = 1 to 10 and outputs
+DOUT = (R + 1023) >> 1, clamped to 0 to 1023. For an ideal converter this is
+
+    DOUT = floor(512 + Vin / LSB), clamped to 0 to 1023, with LSB = 2 Vref / 1024 = 1.172 mV
+
+where Vin = VINP - VINN. A comparator threshold error of up to Vref/4 is corrected by the redundancy.
+
+### Timing of START, DONE and DOUT
+
+| Event | Time |
+|---|---|
+| START seen, cycle 0 begins | rising edge of CLK at which START is high |
+| Input sampled | end of cycle 4, when the early phase opens pair A's bottom plates a little ahead of the rising edge, about 500 ns after cycle 0 begins |
+| DONE asserted, DOUT updated | rising edge that ends cycle 9, 1000 ns after cycle 0 begins |
+| DONE deasserted | next rising edge (DONE is high for one cycle) |
+| Next conversion at the earliest | rising edge that ends cycle 19, 2000 ns after cycle 0 begins |
+
+DOUT holds its value until the next DONE. Read it while DONE is high or at any time before the next
+DONE. The controller is timed with START and the release of RST_N changing within 20 ns after a
+rising edge of CLK, and DONE and DOUT settle at least 20 ns before the next rising edge.
+
+A START that is high at a rising edge while the converter is idle starts a conversion. While a
+conversion runs, a rising edge of START (START low at one rising edge of CLK and high at the next) is
+remembered and starts the next conversion directly after cycle 19. A START that is still high at the
+rising edge of cycle 19 also starts the next conversion there, so a START held high converts back to
+back every 20 cycles (500 kS/s). A START pulse of any width shorter than 20 cycles therefore gives
+exactly one conversion, and a host may answer each DONE with a START pulse to convert at any rate below
+500 kS/s.
+
+RST_N low stops a conversion at once. It sets BIAS_EN, AMP_EN, CLK_EN, SAMPLE_IN and DONE low and DOUT
+to 0, so the core is off. The first rising edge with START high after RST_N is released starts a
+conversion.
+
+## Power
+
+The energy of a conversion is fixed, and between conversions the core draws only its off current. The
+analog power at a rate f is therefore
+
+    P(f) = E f + VDDA Ioff
+
+where E is the energy of one conversion above the off level and Ioff the off current. E is taken from
+the analog power averaged over one 2 us period of 500 kS/s in the converter bench, less the off level,
+and Ioff is read in the same runs 300 ns after DONE, while it is still decaying. The off current
+therefore overstates the settled off current (row off_current_typical under Performance, read 1 ms
+after a conversion), and the power at low rates is an upper bound.
+
+<!-- power table, written by scripts/datasheet.py -->
+<!-- end of power table -->
+
+![Analog power against conversion rate](power_rate.png)
+
+The logic supply VDDD feeds only the controller and is not included.
+
+## Performance
+
+The table gives the worst figure of each row at each corner. Corners are tt (1.8 V, 27 C),
+slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C,
+resistors and capacitors low). Every bench that uses the bias generator first finds the fuse code that
+the trim procedure picks at 27 C for the corner's process and supply, so every row is a trimmed die.
+Rows marked stretch are goals beyond the specification. The last column says where each figure comes
+from.
+
+<!-- results table, written by scripts/results_table.py -->
+<!-- end of results table -->
+
+<!-- model plots, written by scripts/datasheet.py -->
+<!-- end of model plots -->
+
+## Trim procedure
+
+The master bias current is trimmed once at test, at 27 C, by the 4-bit code TRIM[3:0]. The current
+rises with the code in steps of about 5%. The tester reads the mirrored current at IBIAS_TEST and
+scripts/trim.py turns the readings into the fuse code by bisection. It then compares the two codes that
+bracket the 20 uA nominal and keeps the nearer one.
+
+1. Power the macro at 1.8 V and 27 C with RST_N low, and hold TEST_BIAS high, so the bias generator is
+   on while the rest of the core is off.
+2. Force IBIAS_TEST to 0.9 V with the current meter (any voltage from 0.5 to 1.2 V serves).
+3. Set TRIM[3:0] = 1000 (code 8), read the current and enter it in a record file as one line
+   `8 20.12e-6` (code, then amperes). Lines that start with `#` are comments.
+4. Run `python3 scripts/trim.py RECORD`. While it needs another reading, it names the code and exits
+   with a non-zero status, for example `no reading for code 4; set TRIM[3:0] = 0100, read IBIAS_TEST and
+   add '4 <amperes>' to the record`.
+5. Set that code, read the current, add the line and run the script again. Repeat until it prints the
+   fuse code, which takes five or six readings.
+6. Blow the printed code into the fuses, for example `fuse code = 8 (TRIM[3:0] = 1000), 20.123 uA,
+   0.62% from nominal`.
+
+The script rejects a record with a clear message and a non-zero exit when a reading is missing, is not
+a number, is outside 5 to 80 uA, is given twice for one code, or when the current falls from the lower
+to the upper bracketing code. Each of these means a test fault (an open or shorted pin, a wrong unit or a
+garbled record), and the part must be read again rather than trimmed.
+
+The trimmed master current is within 5% of nominal at 27 C at every process and supply corner (row
+bias_trim).
+
+## Layout
+
+The opamp and both capacitor pairs are drawn by layout/core_layout.py with klayout.db (`make layout`),
+pass DRC and LVS in their own sign-off configurations, and are simulated from their extracted netlists
+in every bench. The other blocks are simulated from their schematics with estimated wire loads.
+
+| Cell | Size | Drawing |
+|---|---|---|
+| cap_pairs | 10,172 um² | 32 units of 125 fF in one common-centroid array with a ring of dummies; summing nodes on metal 5 over their own columns, bottom plates on metal 2 below |
+| opamp | 211 x 319 um | p half and n half mirrored; common-centroid input pair and interdigitated booster pairs with dummies; each fold node one array with its cascode and series switch |
+
+![Drawn capacitor pairs](cap_pairs_layout.png)
+
+![Drawn opamp](opamp_layout.png)
