@@ -391,17 +391,22 @@ module adc_ctrl_tb;
     expected_conversions += dones;
   endtask
 
+  // START raised after the next host edge; the conversion it asks for starts at first
+  task automatic raise_start(output int from, output int done_from, output time first);
+    from = starts.size();
+    done_from = done_count;
+    host_edge();
+    START = 1'b1;
+    first = $time + HALF - HOST_DELAY;
+  endtask
+
   // a pulse of some cycles from idle converts once
   task automatic idle_pulse(input int width);
     int from;
     int done_from;
     time first;
 
-    from = starts.size();
-    done_from = done_count;
-    host_edge();
-    START = 1'b1;
-    first = $time + HALF - HOST_DELAY;
+    raise_start(from, done_from, first);
     repeat (width) host_edge();
     START = 1'b0;
     wait_until(first + CONVERSION + 25 * CYCLE);
@@ -414,11 +419,7 @@ module adc_ctrl_tb;
     int done_from;
     time first;
 
-    from = starts.size();
-    done_from = done_count;
-    host_edge();
-    START = 1'b1;
-    first = $time + HALF - HOST_DELAY;
+    raise_start(from, done_from, first);
     wait_until(first + (count - 1) * CONVERSION + drop_cycle * CYCLE + HALF + HOST_DELAY);
     START = 1'b0;
     wait_until(first + count * CONVERSION + 25 * CYCLE);
@@ -432,11 +433,7 @@ module adc_ctrl_tb;
     int done_from;
     time first;
 
-    from = starts.size();
-    done_from = done_count;
-    host_edge();
-    START = 1'b1;
-    first = $time + HALF - HOST_DELAY;
+    raise_start(from, done_from, first);
     host_edge();
     START = 1'b0;
     wait_until(first + cycle * CYCLE + HALF + HOST_DELAY);
@@ -454,11 +451,7 @@ module adc_ctrl_tb;
     int done_from;
     time first;
 
-    from = starts.size();
-    done_from = done_count;
-    host_edge();
-    START = 1'b1;
-    first = $time + HALF - HOST_DELAY;
+    raise_start(from, done_from, first);
     host_edge();
     START = 1'b0;
     repeat (count - 1) begin
@@ -479,11 +472,7 @@ module adc_ctrl_tb;
     time first;
     time moment;
 
-    from = starts.size();
-    done_from = done_count;
-    host_edge();
-    START = 1'b1;
-    first = $time + HALF - HOST_DELAY;
+    raise_start(from, done_from, first);
     host_edge();
     START = 1'b0;
     if (with_request) begin

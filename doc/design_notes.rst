@@ -267,6 +267,20 @@ loops (the same circuit, so the same bisection), and reads the gain with the out
 `signoff sim signoff/adc.toml loop --corner tt,slow_cold,fast_hot` gives every printed figure of the last
 CI run to its last digit, in 4.7, 3.6 and 3.9 min of one thread each.
 
+**Run time of the converter deck.** With the model's agreement bench, the clean-clone CI run of revision
+fceec61 took 38.3 min and 261 CPU-min, and its 20 converter runs (15 for the converter rows, 5 for the
+agreement) took about 134 of them. Because the deck holds XSPICE devices (the controller in d_cosim and its
+bridges), ngspice lowers trtol from 7 to 1 for it, so it runs with a tighter truncation-error control than
+every other bench, and its 0.2 ns step limit sets most of its time points. Two looser settings were run with
+`signoff sim signoff/adc.toml converter` (opamp and pairs extracted). With `set xtrtol=7` alone, a run at tt
+with vin_diff=0.01 took 253 s of CPU against 303 s, and runs at slow_cold and fast_hot with vin_diff=0.57 gave
+codes 997 and 998. With a 0.4 ns step limit as well, the run at tt took 169 s, and the whole bench at the
+three corners gave the codes of the CI run at every input but fast_hot with vin_diff=0.57, with analog power
+within 0.2% and the off current within 1.3%. Both settings changed that code from 997 to 998 (code error 0.9
+to 0.1 LSB), so the input lies at a code edge within the simulator's accuracy. Neither setting was kept,
+because a looser run would report the better of the two. The deck keeps trtol at 1 and the
+0.2 ns limit, and CI takes longer than its 30-minute aim.
+
 Core logic
 ----------
 

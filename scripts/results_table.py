@@ -34,6 +34,18 @@ def load_rows(config):
     return rows
 
 
+def load_benches(config):
+    """Bench entries of a configuration and the files it includes, by name."""
+    config = Path(config)
+    if not config.is_file():
+        raise TableError(f"{config}: no configuration")
+    data = tomllib.loads(config.read_text())
+    benches = load_benches(data["include"]) if data.get("include") else {}
+    for bench in data.get("bench", []):
+        benches[bench["name"]] = bench
+    return benches
+
+
 def read_values(path):
     path = Path(path)
     if not path.is_file():
@@ -100,10 +112,12 @@ def extracted_cells(spec_dir, bench):
     return names
 
 
-def has_cells(spec_dir, bench):
-    """Whether a bench's runs simulated any cell; the logic and flow benches run RTL alone."""
-    return any(".subckt" in path.read_text().lower()
-               for path in Path(spec_dir, bench).glob("*/cells.spice"))
+def runs_rtl(spec_dir, bench, entry):
+    """Whether a bench runs RTL alone: a command that names no cell, whose runs simulated none."""
+    if "command" not in entry or "cell" in entry:
+        return False
+    return not any(".subckt" in path.read_text().lower()
+                   for path in Path(spec_dir, bench).glob("*/cells.spice"))
 
 
 def netlist_label(netlists, extracted, spec=None):
@@ -167,6 +181,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = load_rows(args.config)
+        benches = load_benches(args.config)
         values = read_values(args.values)
         spec_dir = Path(args.values).parent
         extracted = {}
@@ -174,8 +189,10 @@ def main(argv=None):
             if name not in rows or "figure" not in rows[name]:
                 raise TableError(f"row {name!r} has no figure in {args.config}")
             bench = rows[name]["figure"].split(".")[0]
+            if bench not in benches:
+                raise TableError(f"row {name!r}: no bench {bench!r} in {args.config}")
             names = extracted_cells(spec_dir, bench)
-            extracted[name] = names if names or has_cells(spec_dir, bench) else None
+            extracted[name] = None if runs_rtl(spec_dir, bench, benches[bench]) else names
         block = f"From `{args.run}`.\n\n" + table(rows, values, extracted)
         if args.document:
             path = Path(args.document)

@@ -142,8 +142,20 @@ def test_benches_without_cells_are_told_apart(tmp_path):
     full = tmp_path / "trim" / "tt"
     full.mkdir(parents=True)
     (full / "cells.spice").write_text("* bias_gen\n.subckt bias_gen A B\n.ends\n")
-    assert not results_table.has_cells(tmp_path, "logic")
-    assert results_table.has_cells(tmp_path, "trim")
+    configured = tmp_path / "switch" / "tt"
+    configured.mkdir(parents=True)
+    (configured / "cells.spice").write_text("* The cells of bench switch")
+    assert results_table.runs_rtl(tmp_path, "logic", {"command": "python3 benches/logic.py"})
+    assert not results_table.runs_rtl(tmp_path, "trim", {"command": "python3 benches/trim.py"})
+    assert not results_table.runs_rtl(tmp_path, "switch", {"deck": "benches/switch.sp"})
+    assert not results_table.runs_rtl(tmp_path, "logic", {"command": "python3 x.py", "cell": "opamp"})
+
+
+def test_benches_are_read_through_the_include(tmp_path):
+    write(tmp_path, "limits.toml", CONFIG + '\n[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n')
+    config = write(tmp_path, "config.toml", f'include = "{tmp_path / "limits.toml"}"\n\n[[bench]]\n'
+                   'name = "logic"\ncommand = "python3 benches/logic.py"\n')
+    assert set(results_table.load_benches(config)) == {"noise", "logic"}
 
 
 def test_stretch_rows_are_marked(tmp_path):

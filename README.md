@@ -43,7 +43,9 @@ The table below is written by scripts/results_table.py from spec/values.csv of t
 names. Each row gives the worst figure at each corner, and the last column names the cells that its bench
 simulated from their extracted layout, read from the headers of the run's netlists (the opamp and both
 capacitor pairs are drawn; the other blocks are simulated from their schematics; "configured" marks the
-switch bench, which includes the schematic of its gates itself). Every bench that uses the bias generator first finds the fuse
+switch bench, which includes the schematic of its gates itself). Rows judged on the Python model say so
+ahead of the netlists that gave the model its parameters, and "RTL" marks the controller's testbench and
+flow. Every bench that uses the bias generator first finds the fuse
 code that the trim procedure picks at 27 C for the corner's process and supply (8 at tt, 13 at slow_cold,
 2 at fast_hot), and runs at that code, so every row is a trimmed die. The untrimmed die, at code 8
 everywhere, is checked once in doc/crossings.rst.
