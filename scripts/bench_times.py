@@ -82,7 +82,18 @@ def read_times(log_text):
     return rows
 
 
-def table(rows, ci, run_name, ci_run=""):
+def untimed(rows, names):
+    """Benches of the configuration that the rows do not hold; a row for an unknown bench is an error."""
+    timed = [bench for bench, _, _ in rows]
+    if len(set(timed)) != len(timed):
+        raise TimesError("a bench is timed twice")
+    unknown = sorted(set(timed) - set(names))
+    if unknown:
+        raise TimesError(f"the times name benches that the configuration lacks: {', '.join(unknown)}")
+    return [name for name in names if name not in timed]
+
+
+def table(rows, ci, run_name, ci_run="", missing=()):
     out = ["",
            f"CPU time of each bench at tt (all its runs, mismatch samples included), from {run_name}. The",
            "extracted column simulates the drawn opamp and capacitor pairs from their extracted netlists, as the",
@@ -91,6 +102,8 @@ def table(rows, ci, run_name, ci_run=""):
     for bench, extracted, schematic in rows:
         growth = f"{extracted / schematic:.2f} x" if schematic > 0 else "-"
         out.append(f"| {bench} | {extracted:.0f} | {schematic:.0f} | {growth} |")
+    if missing:
+        out += ["", f"The runs named above did not time {', '.join(missing)}."]
     if ci:
         wall, cpu = ci
         out += ["", f"The whole CI run ({ci_run}, 8 cores) took {wall / 60:.1f} min of wall time and "
@@ -111,15 +124,21 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="names the runs, for example the revision")
     parser.add_argument("--document", default="README.md")
     parser.add_argument("--from-log", help="take the bench times from the printed lines of an earlier run")
+    parser.add_argument("--benches", help="time only these benches, separated by commas")
     args = parser.parse_args(argv)
     try:
         if args.from_log:
             rows = read_times(Path(args.from_log).read_text())
-            if sorted(bench for bench, _, _ in rows) != sorted(benches(args.config)):
-                raise TimesError(f"{args.from_log} does not hold every bench of {args.config} once")
         else:
+            names = benches(args.config)
+            if args.benches:
+                chosen = [name.strip() for name in args.benches.split(",") if name.strip()]
+                unknown = sorted(set(chosen) - set(names))
+                if not chosen or unknown:
+                    raise TimesError(f"--benches names no bench of {args.config}: {', '.join(unknown) or 'none given'}")
+                names = [name for name in names if name in chosen]
             rows = []
-            for bench in benches(args.config):
+            for bench in names:
                 extracted = run_bench(args.config, bench, False)
                 schematic = run_bench(args.config, bench, True)
                 rows.append((bench, extracted, schematic))
@@ -127,7 +146,8 @@ def main(argv=None):
         ci = ci_times(Path(args.ci_log).read_text()) if args.ci_log else None
         if ci and not args.ci_run:
             raise TimesError("--ci-log needs --ci-run to name the run")
-        place(args.document, table(rows, ci, args.run, args.ci_run))
+        missing = untimed(rows, benches(args.config))
+        place(args.document, table(rows, ci, args.run, args.ci_run, missing))
     except (TimesError, TableError, SimError, OSError, KeyError) as problem:
         print(f"bench_times: {problem}", file=sys.stderr)
         return 1

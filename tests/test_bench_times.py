@@ -61,3 +61,16 @@ def test_times_read_back_from_the_printed_lines():
 def test_garbled_times_logs_fail(text):
     with pytest.raises(bench_times.TimesError):
         bench_times.read_times(text)
+
+
+def test_untimed_benches_are_named_in_configuration_order():
+    rows = [("residue", 939.0, 644.0), ("trim", 4.0, 5.0)]
+    assert bench_times.untimed(rows, ["converter", "residue", "trim", "model"]) == ["converter", "model"]
+    text = bench_times.table(rows, None, "run r", missing=["converter", "model"])
+    assert "The runs named above did not time converter, model." in text
+
+
+@pytest.mark.parametrize("rows", [[("residue", 1.0, 1.0), ("residue", 2.0, 2.0)], [("opamp_sweep", 1.0, 1.0)]])
+def test_times_of_a_bench_twice_or_unknown_fail(rows):
+    with pytest.raises(bench_times.TimesError):
+        bench_times.untimed(rows, ["residue", "trim"])

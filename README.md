@@ -51,7 +51,7 @@ code that the trim procedure picks at 27 C for the corner's process and supply (
 everywhere, is checked once in doc/crossings.rst.
 
 <!-- results table, written by scripts/results_table.py -->
-From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision fdf0f1c, 2026-12-21`.
+From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision d0a6c16, 2026-12-21`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
@@ -67,7 +67,15 @@ From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision fdf0
 | converter | at most 2 LSB | 0.1 | 0.9 | 0.9 | cap_pairs, opamp extracted, other blocks schematic |
 | converter_core_off | at most 1 % | 0.04412 | 0.07041 | 0.05122 | cap_pairs, opamp extracted, other blocks schematic |
 | power | at most 3.2 mW | 1.063 |  |  | cap_pairs, opamp extracted, other blocks schematic |
-| off_current_stretch | at most 1 uA | 0.06785 | 0.0306 | 0.2736 | cap_pairs, opamp extracted, other blocks schematic |
+| sndr | at least 54 dB | 60.06 | 60.07 | 59.79 | model, parameters from cap_pairs, opamp extracted, other blocks schematic |
+| model_agreement | at most 1 LSB | 0 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| logic_bench | at most 0 | 0 |  |  | RTL |
+| logic_reset | at most 0 | 0 |  |  | RTL |
+| flow_setup_slack | at least 0 ns | 26.7 |  |  | RTL |
+| flow_hold_slack | at least 0 ns | 0.258 |  |  | RTL |
+| flow_route_violations | at most 0 | 0 |  |  | RTL |
+| sndr_stretch (stretch) | at least 56 dB | 60.06 | 60.07 | 59.79 | model, parameters from cap_pairs, opamp extracted, other blocks schematic |
+| off_current_stretch (stretch) | at most 1 uA | 0.06785 | 0.0306 | 0.2736 | cap_pairs, opamp extracted, other blocks schematic |
 | off_current_typical | at most 0.15 uA | 0.001284 |  |  | cap_pairs, opamp extracted, other blocks schematic |
 | switch_on_resistance | at most 1 kohm | 0.2163 | 0.7711 | 0.1622 | configured |
 | clock_gap | at least 1.5 ns | 2.683 | 3.57 | 2.273 | schematic |
@@ -168,10 +176,13 @@ layout/core_layout.py draws the opamp and the capacitor pairs with klayout.db (`
 The benches that do not simulate the drawn cells (trim, switch, comparator, clockgen) run the same
 netlists both ways, and their two columns differ only by the load of the machine. The loop, startup, mismatch
 and opamp_hold benches grow most with extraction, as they simulate the opamp with little else around it.
+Each run of the agreement bench is a converter run at tt followed by the model's own block simulations.
+The whole CI run is longer than its 30-minute aim; the design notes (Benches, "Run time of the converter
+deck") record a faster setting of the converter deck that was tried and not kept.
 
 <!-- run times, written by scripts/bench_times.py -->
 
-CPU time of each bench at tt (all its runs, mismatch samples included), from scripts/bench_times.py on revision 1fefb03, one bench after another while the crossings ran beside it. The
+CPU time of each bench at tt (all its runs, mismatch samples included), from scripts/bench_times.py on revision 1fefb03 for the benches from converter to mismatch, and with --benches logic,flow,model on revision d0a6c16 for the rest, one bench after another. The
 extracted column simulates the drawn opamp and capacitor pairs from their extracted netlists, as the
 sign-off does; the schematic column runs the same bench with --schematic.
 
@@ -190,7 +201,12 @@ sign-off does; the schematic column runs the same bench with --schematic.
 | opamp_hold | 250 | 88 | 2.84 x |
 | capture | 104 | 75 | 1.39 x |
 | mismatch | 97 | 28 | 3.46 x |
+| logic | 6 | 6 | 1.00 x |
+| flow | 301 | 279 | 1.08 x |
+| model | 177 | 80 | 2.21 x |
 
-The whole CI run (.ci/run on a clean clone of revision fdf0f1c with an empty HOME, 8 cores) took 27.1 min of wall time and 178 CPU-min.
+The runs named above did not time agreement.
+
+The whole CI run (.ci/run on a clean clone of revision d0a6c16 with an empty HOME, 8 cores) took 38.9 min of wall time and 270 CPU-min.
 
 <!-- end of run times -->
