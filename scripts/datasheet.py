@@ -42,14 +42,7 @@ def figures(path, names):
 
 def corner_supplies(config):
     """Supply of each corner, from the configuration and the files it includes."""
-    config = Path(config)
-    if not config.is_file():
-        raise DatasheetError(f"{config}: no configuration")
-    data = tomllib.loads(config.read_text())
-    supplies = corner_supplies(data["include"]) if data.get("include") else {}
-    for corner in data.get("corner", []):
-        supplies[corner["name"]] = float(corner["vdd"])
-    return supplies
+    return {name: float(corner["vdd"]) for name, corner in results_table.entries(config, "corner").items()}
 
 
 def conversion_power(spec_dir, supplies):

@@ -18,32 +18,29 @@ class TableError(ValueError):
     pass
 
 
-def load_rows(config):
-    """Rows of a configuration and the files it includes, by name."""
+def read_config(config):
+    """A configuration and the files that it includes, the included ones first."""
     config = Path(config)
     if not config.is_file():
         raise TableError(f"{config}: no configuration")
     data = tomllib.loads(config.read_text())
-    rows = {}
-    include = data.get("include")
-    if include:
-        # as in the sign-off, paths are relative to the project's root, where the scripts run
-        rows.update(load_rows(include))
-    for spec in data.get("spec", []):
-        rows[spec["name"]] = spec
-    return rows
+    # as in the sign-off, paths are relative to the project's root, where the scripts run
+    return (read_config(data["include"]) if data.get("include") else []) + [data]
+
+
+def entries(config, table):
+    """Entries of one table ([[spec]], [[bench]] or [[corner]]) across a configuration, by name."""
+    return {entry["name"]: entry for data in read_config(config) for entry in data.get(table, [])}
+
+
+def load_rows(config):
+    """Rows of a configuration and the files it includes, by name."""
+    return entries(config, "spec")
 
 
 def load_benches(config):
     """Bench entries of a configuration and the files it includes, by name."""
-    config = Path(config)
-    if not config.is_file():
-        raise TableError(f"{config}: no configuration")
-    data = tomllib.loads(config.read_text())
-    benches = load_benches(data["include"]) if data.get("include") else {}
-    for bench in data.get("bench", []):
-        benches[bench["name"]] = bench
-    return benches
+    return entries(config, "bench")
 
 
 def read_values(path):
