@@ -284,6 +284,12 @@ because a looser run would report the better of the two. The deck keeps trtol at
 Core logic
 ----------
 
+**A wide START converted twice.** The controller remembered a request whenever START was high outside
+cycle 19, and that includes the edge that ends cycle 0, so a START held for two cycles or until DONE started
+one more conversion. It now remembers only a rising edge of START seen during a conversion, and a START still
+high at cycle 19 goes on by its level. The logic testbench (`signoff sim signoff/adc.toml logic`) reads
+failures = 0 with the repair and 2829 with the previous controller.
+
 **Off current at fast_hot.** The first converter run at fast_hot read 24 uA between conversions, 1.94% of
 the mean current during a conversion, against 1%. Standard-Vt PMOS at 0.15 um leak about 150 nA/um at ff,
 125 C, and the switch logic and input buffers of the core used them throughout. Their PMOS are now high-Vt,

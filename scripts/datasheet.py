@@ -8,6 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import converter_figures
 import results_table
 
 PERIOD = 2e-6
@@ -141,20 +142,15 @@ def spectrum_dbfs(codes):
 
 
 def read_waveform(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no waveform")
-    lines = path.read_text().splitlines()
-    header = lines[0].split() if lines else []
-    if not header or header[0] != "time" or any(name not in header for name in names):
-        raise DatasheetError(f"{path}: expected the columns time, {', '.join(names)}")
+    """The time and the named columns of a waveform that ngspice wrote, through the converter's reader."""
     try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
-    except ValueError:
-        raise DatasheetError(f"{path}: a value is not a number") from None
-    if len(rows) < 10 or any(len(row) != len(header) for row in rows):
-        raise DatasheetError(f"{path}: too few or ragged rows")
-    return {name: [row[header.index(name)] for row in rows] for name in ["time"] + names}
+        waves = converter_figures.read_waveforms(path)
+    except converter_figures.MeasurementError as problem:
+        raise DatasheetError(str(problem)) from None
+    missing = [name for name in names if name not in waves]
+    if missing or len(waves["time"]) < 10:
+        raise DatasheetError(f"{path}: expected at least 10 rows of time, {', '.join(names)}")
+    return {name: list(waves[name]) for name in ["time"] + names}
 
 
 def model_plots(model_dir, folder):
