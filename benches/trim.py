@@ -2,9 +2,12 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import trim  # noqa: E402
+from model import spice  # noqa: E402
 
 
 def master_current(header, netlist, workdir, code):
@@ -12,7 +15,7 @@ def master_current(header, netlist, workdir, code):
     path = os.path.join(workdir, f"master_code{code:02d}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    return trim.figure(trim.run_ngspice(path, workdir), "amperes", path)
+    return spice.figure(spice.run(path), "amperes", path)
 
 
 def main():
@@ -23,7 +26,7 @@ def main():
     try:
         result = trim.search(trim.SpiceReadings(header, netlist, workdir))
         master = master_current(header, netlist, workdir, result.code)
-    except (trim.ReadingError, trim.SimulationError, OSError) as problem:
+    except (trim.ReadingError, spice.SimulationError, OSError) as problem:
         print(f"trim bench: {problem}", file=sys.stderr)
         return 1
 

@@ -141,24 +141,13 @@ wrdata switch.dat ron
 
 def read_switch(folder, log):
     path = Path(folder) / "switch.dat"
-    if not path.is_file():
-        raise SimulationError(f"{path}: no on-resistance table")
-    rows = path.read_text().split("\n")
-    table = []
-    for number, line in enumerate(rows[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-        if len(row) != 2:
-            raise SimulationError(f"{path}:{number}: {len(row)} values for 2 columns")
-        table.append(row)
-    table = np.array(table)
+    columns = list(spice.read_table(path).values())
+    if len(columns) != 2:
+        raise SimulationError(f"{path}: {len(columns)} columns for 2")
+    table = np.column_stack(columns)
     start, stop, step = SWITCH_LEVELS
-    if table.shape[0] < round((stop - start) / step) + 1 or not np.all(np.isfinite(table)):
-        raise SimulationError(f"{path}: {table.shape[0]} rows or a value that is not finite")
+    if table.shape[0] < round((stop - start) / step) + 1:
+        raise SimulationError(f"{path}: {table.shape[0]} rows")
     if abs(table[0, 0] - start) > 1e-6 or abs(table[-1, 0] - stop) > 1e-6:
         raise SimulationError(f"{path}: sweep from {table[0, 0]:g} to {table[-1, 0]:g} V")
     if np.any(table[:, 1] <= 0):

@@ -7,6 +7,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 
 class SimulationError(RuntimeError):
     pass
@@ -70,6 +72,37 @@ def run_all(deck_paths, jobs=2):
     """Runs decks at most jobs at a time; the logs come back in order."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(run, deck_paths))
+
+
+def read_table(path):
+    """Columns of a wrdata table whose first line names them (set wr_vecnames), by name; every value a
+    finite number and every line as long as the names."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no table")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names:
+        raise SimulationError(f"{path}: the first line names no columns")
+    if len(set(names)) < len(names):
+        raise SimulationError(f"{path}: a column is named twice")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+        if len(row) != len(names):
+            raise SimulationError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
+        rows.append(row)
+    if not rows:
+        raise SimulationError(f"{path}: no rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: a value is not finite")
+    return {name: table[:, column] for column, name in enumerate(names)}
 
 
 def write_deck(folder, name, text):

@@ -8,6 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import spice  # noqa: E402
+
 VREF = 0.6
 BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
 
@@ -28,32 +32,18 @@ class MeasurementError(Exception):
 
 
 def read_waveforms(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no waveform file")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path}: the first line names no columns")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-        if len(row) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
-        rows.append(row)
-    if len(rows) < 2:
+    try:
+        waves = spice.read_table(path)
+    except spice.SimulationError as problem:
+        raise MeasurementError(str(problem)) from None
+    time = next(iter(waves.values()))
+    if next(iter(waves)) != "time":
+        raise MeasurementError(f"{path}: the first column is not time")
+    if time.size < 2:
         raise MeasurementError(f"{path}: fewer than two time points")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
+    if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
-    return {name: table[:, column] for column, name in enumerate(names)}
+    return waves
 
 
 def column(waves, name):

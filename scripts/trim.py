@@ -5,8 +5,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import spice  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
 
 NOMINAL = 20e-6
 
@@ -19,10 +24,6 @@ TEST_PIN_VOLTAGE = 0.9
 
 
 class ReadingError(ValueError):
-    pass
-
-
-class SimulationError(RuntimeError):
     pass
 
 
@@ -127,30 +128,6 @@ class FileReadings:
         return self.values[code]
 
 
-def run_ngspice(deck_path, workdir):
-    log_path = deck_path[:-3] + ".log"
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log_path) as log:
-        text = log.read()
-    if status != 0:
-        raise SimulationError(f"ngspice exited with {status}, see {log_path}")
-    if re.search(r"^\s*(Error|error)\b", text, re.M):
-        raise SimulationError(f"ngspice reported an error, see {log_path}")
-    return text
-
-
-def figure(text, name, source):
-    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise SimulationError(f"{source}: expected one '{name} = ...' line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise SimulationError(f"{source}: {name} = {found[0]!r} is not a number") from None
-
-
 def bias_deck(title, header, netlist, code, enable, probe, settle=1e-6):
     """Transient from the off state, so the start-up circuit brings the core up."""
     bits = [(code >> bit) & 1 for bit in range(BITS)]
@@ -202,7 +179,7 @@ class SpiceReadings:
         path = os.path.join(self.workdir, f"test_code{code:02d}.sp")
         with open(path, "w") as handle:
             handle.write(deck)
-        return figure(run_ngspice(path, self.workdir), "amperes", path)
+        return spice.figure(spice.run(path), "amperes", path)
 
 
 def main(argv=None):

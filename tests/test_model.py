@@ -352,6 +352,24 @@ def test_decks_need_the_start_up_file(tmp_path, monkeypatch):
         spice.run(tmp_path / "deck.sp")
 
 
+def test_table_read_by_column_name(tmp_path):
+    (tmp_path / "t.dat").write_text(" time  v(a) \n 0 1.5\n 1e-9 -2.5e-3\n\n")
+    table = spice.read_table(tmp_path / "t.dat")
+    assert list(table) == ["time", "v(a)"]
+    assert table["v(a)"].tolist() == [1.5, -2.5e-3]
+    assert table["time"][1] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "\n0 1\n", "time v\n0 1\n1 2 3\n", "time v\n0 1\n1 x\n",
+                                  "time v\n0 inf\n", "time v\n", "time time\n0 1\n"])
+def test_garbled_or_empty_table_fails(tmp_path, text):
+    (tmp_path / "t.dat").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "t.dat")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.dat")
+
+
 def test_switch_table_read_and_refused(tmp_path):
     levels = np.arange(0.6, 1.2001, 0.01)
     rows = "\n".join(f"{level:.4f} {200 + 100 * level:.4f}" for level in levels)
