@@ -39,8 +39,10 @@ def environment(name):
 def main():
     try:
         temperature = float(environment("SIGNOFF_TEMP"))
+        # three decks at a time, so that the three hold decks, the longest, run side by side: the planted
+        # fault of pair B runs this bench at its three corners two at a time, as the last runs of the sign-off
         run = characterise.Characterisation(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                                            environment("SIGNOFF_DIR"), temperature)
+                                            environment("SIGNOFF_DIR"), temperature, jobs=3)
         cycles = spectrum.coherent_cycles(SAMPLES, RATE, RATE / 2)
         amplitude = converter.VREF * 10 ** (AMPLITUDE_DBFS / 20)
         vin, slope = spectrum.sine(SAMPLES, cycles, amplitude, RATE)
