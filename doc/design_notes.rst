@@ -283,18 +283,27 @@ because a looser run would report the better of the two. The deck keeps trtol at
 
 **Order of the sign-off's runs.** The sign-off starts its runs in the order of the rows, those of the locked
 limits first, on as many threads as the machine has cores. The clean-clone CI run of revision b2f2689 took
-35.1 min and 236 CPU-min. Its spec check ran eight runs at a time for 26 min, and then fewer for its last
-5 min. The runs that started last were the two long residue crossings, whose rows stood last in
-signoff/adc.toml, with opamp_hold, and they were alone on the machine. The opamp configuration then took
-1.5 min more after the adc run. The project's rows now stand longest run first. The opamp configuration
-now runs beside adc. cap_pairs still runs alone first, because its planted fault is judged in a copy of the
-whole project. In the clean-clone CI run of revision e827da7, eight runs were busy until 34 min of the spec
-check's 34.9 min. The runs of the first 20 min took 30 to 40% longer than the same runs of the b2f2689
-run, on the same netlists (residue at tt 7.7 min against 5.5, converter at tt with vin_diff=0.01 7.9
-against 5.7), and the later runs took as long as before. So that run took 37.6 min and 270 CPU-min. The
-loop bench also spent 11 to 15% of its time on a Newton attempt at each operating point that always
-failed, before gmin stepping began again from nothing. With option noopiter it prints the same figures at
-all three corners in that much less time (runs of the e827da7 netlists, one thread each).
+35.1 min and 238 CPU-min (user and system). Its spec check ran eight runs at a time for 26 min, and then
+fewer for its last 5 min. The runs that started last were the two long residue crossings, whose rows stood
+last in signoff/adc.toml, with opamp_hold, and they were alone on the machine. The opamp configuration
+then took 1.5 min more after the adc run. The project's rows now stand longest run first. The opamp
+configuration now runs beside adc. cap_pairs still runs alone first, because its planted fault is judged
+in a copy of the whole project. In the clean-clone CI run of revision e827da7, eight runs were busy until
+34 min of the spec check's 34.9 min. The runs of the first 20 min took 30 to 40% longer than the same runs
+of the b2f2689 run, on the same netlists (residue at tt 7.7 min against 5.5, converter at tt with
+vin_diff=0.01 7.9 against 5.7), and the later runs took as long as before. So that run took 37.6 min and
+272 CPU-min. The loop bench also spent 11 to 15% of its time on a Newton attempt at each operating point
+that always failed, before gmin stepping began again from nothing. With option noopiter it prints the same
+figures at all three corners in that much less time (runs of the e827da7 netlists, one thread each). The
+clean-clone CI run of revision 63d991f, with that option, took 33.4 min and 250 CPU-min, and its spec
+check had eight runs busy to within a minute of its end. Its planted faults took the last 2.1 min. The
+fault of pair B runs the model bench at three corners, two at a time, and each model run took about 1 min
+with its block decks two at a time (55 s at fast_hot). The model bench now runs them three at a time, so
+its three hold decks, the longest, run side by side. `signoff sim signoff/adc.toml model --corner fast_hot`
+then took 45 s with its extraction, and gave the same figures. The clean-clone CI run of revision f8dceb8
+took 28.6 min and 219 CPU-min (spec check 26.8 min, faults 1.5 min). Its spec/values.csv holds the same
+rows and figures as that of the b2f2689 run, in the new order of the rows. These runs ran on the same
+machine, and the same runs took up to 40% longer in one CI run than in another.
 
 Core logic
 ----------

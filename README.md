@@ -51,7 +51,7 @@ code that the trim procedure picks at 27 C for the corner's process and supply (
 everywhere, is checked once in doc/crossings.rst.
 
 <!-- results table, written by scripts/results_table.py -->
-From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision d0a6c16, 2026-12-21`.
+From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision f8dceb8, 2026-12-21`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
@@ -76,24 +76,24 @@ From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision d0a6
 | flow_route_violations | at most 0 | 0 |  |  | RTL |
 | sndr_stretch (stretch) | at least 56 dB | 60.06 | 60.07 | 59.79 | model, parameters from cap_pairs, opamp extracted, other blocks schematic |
 | off_current_stretch (stretch) | at most 1 uA | 0.06785 | 0.0306 | 0.2736 | cap_pairs, opamp extracted, other blocks schematic |
+| residue_fast_low_supply | at most 0.3 mV |  |  | 0.1832 | cap_pairs, opamp extracted, other blocks schematic |
+| residue_slow_hot | at most 0.3 mV |  | 0.0763 |  | cap_pairs, opamp extracted, other blocks schematic |
+| opamp_power_on | at most 8 ns | 9.613 | 16.31 | 7.304 | opamp extracted, other blocks schematic |
 | off_current_typical | at most 0.15 uA | 0.001284 |  |  | cap_pairs, opamp extracted, other blocks schematic |
-| switch_on_resistance | at most 1 kohm | 0.2163 | 0.7711 | 0.1622 | configured |
+| capture_margin | at least 10 ns | 44.94 | 43.02 | 45.81 | cap_pairs, opamp extracted, other blocks schematic |
 | clock_gap | at least 1.5 ns | 2.683 | 3.57 | 2.273 | schematic |
 | clock_gap_max | at most 5 ns | 2.784 | 3.833 | 2.352 | schematic |
 | clock_early_lead | at least 0.5 ns | 1.182 | 1.568 | 0.979 | schematic |
 | decision_margin | at least 0 ns | 1.343 | 1.822 | 1.116 | schematic |
 | comparator_nominal | at most 10 mV | 0.375 | 0.625 | 0.125 | schematic |
-| opamp_power_on | at most 8 ns | 9.613 | 16.31 | 7.304 | opamp extracted, other blocks schematic |
-| capture_margin | at least 10 ns | 44.94 | 43.02 | 45.81 | cap_pairs, opamp extracted, other blocks schematic |
-| residue_stored_error | at most 0.3 mV | 0.0789 | 0.5713 | 0.1147 | cap_pairs, opamp extracted, other blocks schematic |
-| top_plate_switch_resistance | at most 4.5 kohm | 1.608 | 3.915 | 1.093 | configured |
 | opamp_offset | at least -10 and at most 10 mV | 1.865 |  |  | cap_pairs, opamp extracted, other blocks schematic |
 | pair_a_ratio | at least -0.15 and at most 0.15 % | 0.03159 |  |  | cap_pairs, opamp extracted, other blocks schematic |
 | pair_b_ratio | at least -0.15 and at most 0.15 % | 0.02575 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| switch_on_resistance | at most 1 kohm | 0.2163 | 0.7711 | 0.1622 | configured |
+| top_plate_switch_resistance | at most 4.5 kohm | 1.608 | 3.915 | 1.093 | configured |
+| residue_stored_error | at most 0.3 mV | 0.0789 | 0.5713 | 0.1147 | cap_pairs, opamp extracted, other blocks schematic |
 | opamp_dc_gain | at least 85 dB | 92.44 | 90.33 | 87.68 | opamp extracted, other blocks schematic |
 | opamp_bias_startup | at most 400 ns | 121.4 | 228 | 92.81 | opamp extracted, other blocks schematic |
-| residue_fast_low_supply | at most 0.3 mV |  |  | 0.1832 | cap_pairs, opamp extracted, other blocks schematic |
-| residue_slow_hot | at most 0.3 mV |  | 0.0763 |  | cap_pairs, opamp extracted, other blocks schematic |
 <!-- end of results table -->
 
 The opamp and the capacitor pairs also sign off alone, drawn and extracted, in signoff/opamp.toml (main
@@ -177,12 +177,17 @@ The benches that do not simulate the drawn cells (trim, switch, comparator, cloc
 netlists both ways, and their two columns differ only by the load of the machine. The loop, startup, mismatch
 and opamp_hold benches grow most with extraction, as they simulate the opamp with little else around it.
 Each run of the agreement bench is a converter run at tt followed by the model's own block simulations.
-The whole CI run is longer than its 30-minute aim; the design notes (Benches, "Run time of the converter
-deck") record a faster setting of the converter deck that was tried and not kept.
+The sign-off starts its runs in the order of the rows, those of the locked limits first. signoff/adc.toml
+lists the project's rows longest run first, and .ci/run runs the opamp configuration beside adc, so that
+the cores stay busy to within about a minute of the end of the spec check (design notes, Benches, "Order
+of the sign-off's runs"). The faults that the sign-off plants after the spec check take the last one or
+two minutes. The same work has taken from 28.6 to 37.6 min in clean-clone CI runs on this machine,
+because the same runs took up to 40% longer in some of them. The design notes (Benches, "Run time of
+the converter deck") record a faster setting of the converter deck that was tried and not kept.
 
 <!-- run times, written by scripts/bench_times.py -->
 
-CPU time of each bench at tt (all its runs, mismatch samples included), from scripts/bench_times.py on revision 1fefb03 for the benches from converter to mismatch, and with --benches logic,flow,model on revision d0a6c16 for the rest, one bench after another. The
+CPU time of each bench at tt (all its runs, mismatch samples included), from scripts/bench_times.py on revision 1fefb03 for the benches from converter to mismatch but loop, with --benches logic,flow on revision d0a6c16, and with --benches loop,model on revision f8dceb8, one bench after another. The
 extracted column simulates the drawn opamp and capacitor pairs from their extracted netlists, as the
 sign-off does; the schematic column runs the same bench with --schematic.
 
@@ -197,16 +202,16 @@ sign-off does; the schematic column runs the same bench with --schematic.
 | switch | 1 | 1 | 1.00 x |
 | comparator | 273 | 299 | 0.91 x |
 | clockgen | 31 | 34 | 0.91 x |
-| loop | 360 | 92 | 3.91 x |
+| loop | 278 | 70 | 3.97 x |
 | opamp_hold | 250 | 88 | 2.84 x |
 | capture | 104 | 75 | 1.39 x |
 | mismatch | 97 | 28 | 3.46 x |
 | logic | 6 | 6 | 1.00 x |
 | flow | 301 | 279 | 1.08 x |
-| model | 177 | 80 | 2.21 x |
+| model | 137 | 90 | 1.52 x |
 
 The runs named above did not time agreement.
 
-The whole CI run (.ci/run on a clean clone of revision d0a6c16 with an empty HOME, 8 cores) took 38.9 min of wall time and 270 CPU-min.
+The whole CI run (.ci/run on a clean clone of revision f8dceb8 with an empty HOME, 8 cores) took 28.6 min of wall time and 219 CPU-min.
 
 <!-- end of run times -->

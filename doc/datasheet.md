@@ -107,7 +107,7 @@ therefore overstates the settled off current (row off_current_typical under Perf
 after a conversion), and the power at low rates is an upper bound.
 
 <!-- power table, written by scripts/datasheet.py -->
-From the converter bench of `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision d0a6c16, 2026-12-21`, with the opamp and capacitor pairs extracted and the other blocks from their schematics.
+From the converter bench of `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision f8dceb8, 2026-12-21`, with the opamp and capacitor pairs extracted and the other blocks from their schematics.
 
 | Corner | Energy of a conversion (nJ) | Off current (uA) | Power at 1 kS/s (uW) | Power at 10 kS/s (uW) | Power at 100 kS/s (uW) | Power at 500 kS/s (uW) |
 |---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ Rows marked stretch are goals beyond the specification. The last column says whe
 from.
 
 <!-- results table, written by scripts/results_table.py -->
-From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision d0a6c16, 2026-12-21`.
+From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision f8dceb8, 2026-12-21`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
@@ -155,24 +155,24 @@ From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision d0a6
 | flow_route_violations | at most 0 | 0 |  |  | RTL |
 | sndr_stretch (stretch) | at least 56 dB | 60.06 | 60.07 | 59.79 | model, parameters from cap_pairs, opamp extracted, other blocks schematic |
 | off_current_stretch (stretch) | at most 1 uA | 0.06785 | 0.0306 | 0.2736 | cap_pairs, opamp extracted, other blocks schematic |
+| residue_fast_low_supply | at most 0.3 mV |  |  | 0.1832 | cap_pairs, opamp extracted, other blocks schematic |
+| residue_slow_hot | at most 0.3 mV |  | 0.0763 |  | cap_pairs, opamp extracted, other blocks schematic |
+| opamp_power_on | at most 8 ns | 9.613 | 16.31 | 7.304 | opamp extracted, other blocks schematic |
 | off_current_typical | at most 0.15 uA | 0.001284 |  |  | cap_pairs, opamp extracted, other blocks schematic |
-| switch_on_resistance | at most 1 kohm | 0.2163 | 0.7711 | 0.1622 | configured |
+| capture_margin | at least 10 ns | 44.94 | 43.02 | 45.81 | cap_pairs, opamp extracted, other blocks schematic |
 | clock_gap | at least 1.5 ns | 2.683 | 3.57 | 2.273 | schematic |
 | clock_gap_max | at most 5 ns | 2.784 | 3.833 | 2.352 | schematic |
 | clock_early_lead | at least 0.5 ns | 1.182 | 1.568 | 0.979 | schematic |
 | decision_margin | at least 0 ns | 1.343 | 1.822 | 1.116 | schematic |
 | comparator_nominal | at most 10 mV | 0.375 | 0.625 | 0.125 | schematic |
-| opamp_power_on | at most 8 ns | 9.613 | 16.31 | 7.304 | opamp extracted, other blocks schematic |
-| capture_margin | at least 10 ns | 44.94 | 43.02 | 45.81 | cap_pairs, opamp extracted, other blocks schematic |
-| residue_stored_error | at most 0.3 mV | 0.0789 | 0.5713 | 0.1147 | cap_pairs, opamp extracted, other blocks schematic |
-| top_plate_switch_resistance | at most 4.5 kohm | 1.608 | 3.915 | 1.093 | configured |
 | opamp_offset | at least -10 and at most 10 mV | 1.865 |  |  | cap_pairs, opamp extracted, other blocks schematic |
 | pair_a_ratio | at least -0.15 and at most 0.15 % | 0.03159 |  |  | cap_pairs, opamp extracted, other blocks schematic |
 | pair_b_ratio | at least -0.15 and at most 0.15 % | 0.02575 |  |  | cap_pairs, opamp extracted, other blocks schematic |
+| switch_on_resistance | at most 1 kohm | 0.2163 | 0.7711 | 0.1622 | configured |
+| top_plate_switch_resistance | at most 4.5 kohm | 1.608 | 3.915 | 1.093 | configured |
+| residue_stored_error | at most 0.3 mV | 0.0789 | 0.5713 | 0.1147 | cap_pairs, opamp extracted, other blocks schematic |
 | opamp_dc_gain | at least 85 dB | 92.44 | 90.33 | 87.68 | opamp extracted, other blocks schematic |
 | opamp_bias_startup | at most 400 ns | 121.4 | 228 | 92.81 | opamp extracted, other blocks schematic |
-| residue_fast_low_supply | at most 0.3 mV |  |  | 0.1832 | cap_pairs, opamp extracted, other blocks schematic |
-| residue_slow_hot | at most 0.3 mV |  | 0.0763 |  | cap_pairs, opamp extracted, other blocks schematic |
 <!-- end of results table -->
 
 Two rows are missed. The opamp takes longer than the 8 ns of opamp_power_on to settle linearly after
@@ -182,7 +182,7 @@ AMP_EN at tt and slow_cold, and the charge that pair B keeps at the end of the f
 is met at every corner.
 
 <!-- model plots, written by scripts/datasheet.py -->
-From the model bench at tt of `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision d0a6c16, 2026-12-21`. The first plot is the model's output spectrum for the worst of its 20 capacitor draws. The second is the first hold of one of the model's block simulations, the opamp powering on into pair A with the opamp and the capacitor pairs extracted, and the dashed line marks where the residue row reads it.
+From the model bench at tt of `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision f8dceb8, 2026-12-21`. The first plot is the model's output spectrum for the worst of its 20 capacitor draws. The second is the first hold of one of the model's block simulations, the opamp powering on into pair A with the opamp and the capacitor pairs extracted, and the dashed line marks where the residue row reads it.
 
 ![Spectrum of the model near fs/2](model_spectrum.png)
 
