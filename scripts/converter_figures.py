@@ -36,9 +36,9 @@ def read_waveforms(path):
         waves = spice.read_table(path)
     except spice.SimulationError as problem:
         raise MeasurementError(str(problem)) from None
-    time = next(iter(waves.values()))
     if next(iter(waves)) != "time":
         raise MeasurementError(f"{path}: the first column is not time")
+    time = waves["time"]
     if time.size < 2:
         raise MeasurementError(f"{path}: fewer than two time points")
     if np.any(np.diff(time) < 0):

@@ -187,7 +187,8 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", metavar="READINGS", help="tester record of 'code amperes' lines")
     parser.add_argument("--readings", metavar="FILE", help="the same record, by option")
     parser.add_argument("--spice", nargs=2, metavar=("HEADER", "NETLIST"),
-                        help="simulate the readings: model header and cell netlist to include")
+                        help="simulate the readings: model header and cell netlist to include, with the "
+                             "sign-off's ngspice start-up file in $SPICE_USERINIT_DIR")
     parser.add_argument("--workdir", default="build/trim", help="folder for simulation decks")
     args = parser.parse_args(argv)
     sources = [given for given in (args.record, args.readings, args.spice) if given]
