@@ -302,8 +302,10 @@ with its block decks two at a time (55 s at fast_hot). The model bench now runs 
 its three hold decks, the longest, run side by side. `signoff sim signoff/adc.toml model --corner fast_hot`
 then took 45 s with its extraction, and gave the same figures. The clean-clone CI run of revision f8dceb8
 took 28.6 min and 219 CPU-min (spec check 26.8 min, faults 1.5 min). Its spec/values.csv holds the same
-rows and figures as that of the b2f2689 run, in the new order of the rows. These runs ran on the same
-machine, and the same runs took up to 40% longer in one CI run than in another.
+rows and figures as that of the b2f2689 run, in the new order of the rows. The clean-clone CI run of
+revision ecc864e, with the same benches, took 32.6 min and 242 CPU-min (spec check 30.5 min, faults 1.7
+min), and its spec/values.csv equals that of the f8dceb8 run. These runs ran on the same machine, and the
+same runs took up to 40% longer in one CI run than in another.
 
 Core logic
 ----------

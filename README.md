@@ -51,7 +51,7 @@ code that the trim procedure picks at 27 C for the corner's process and supply (
 everywhere, is checked once in doc/crossings.rst.
 
 <!-- results table, written by scripts/results_table.py -->
-From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision f8dceb8, 2026-12-21`.
+From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision ecc864e, 2026-12-21`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
@@ -181,9 +181,10 @@ The sign-off starts its runs in the order of the rows, those of the locked limit
 lists the project's rows longest run first, and .ci/run runs the opamp configuration beside adc, so that
 the cores stay busy to within about a minute of the end of the spec check (design notes, Benches, "Order
 of the sign-off's runs"). The faults that the sign-off plants after the spec check take the last one or
-two minutes. The same work has taken from 28.6 to 37.6 min in clean-clone CI runs on this machine,
-because the same runs took up to 40% longer in some of them. The design notes (Benches, "Run time of
-the converter deck") record a faster setting of the converter deck that was tried and not kept.
+two minutes. Clean-clone CI runs of revisions f8dceb8 and ecc864e, whose benches are the same, took 28.6
+and 32.6 min on this machine, because the same runs took up to a quarter longer in the second. The design
+notes (Benches, "Run time of the converter deck") record a faster setting of the converter deck that was
+tried and not kept.
 
 <!-- run times, written by scripts/bench_times.py -->
 
@@ -212,6 +213,6 @@ sign-off does; the schematic column runs the same bench with --schematic.
 
 The runs named above did not time agreement.
 
-The whole CI run (.ci/run on a clean clone of revision f8dceb8 with an empty HOME, 8 cores) took 28.6 min of wall time and 219 CPU-min.
+The whole CI run (.ci/run on a clean clone of revision ecc864e with an empty HOME, 8 cores) took 32.6 min of wall time and 242 CPU-min.
 
 <!-- end of run times -->

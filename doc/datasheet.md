@@ -107,7 +107,7 @@ therefore overstates the settled off current (row off_current_typical under Perf
 after a conversion), and the power at low rates is an upper bound.
 
 <!-- power table, written by scripts/datasheet.py -->
-From the converter bench of `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision f8dceb8, 2026-12-21`, with the opamp and capacitor pairs extracted and the other blocks from their schematics.
+From the converter bench of `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision ecc864e, 2026-12-21`, with the opamp and capacitor pairs extracted and the other blocks from their schematics.
 
 | Corner | Energy of a conversion (nJ) | Off current (uA) | Power at 1 kS/s (uW) | Power at 10 kS/s (uW) | Power at 100 kS/s (uW) | Power at 500 kS/s (uW) |
 |---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ Rows marked stretch are goals beyond the specification. The last column says whe
 from.
 
 <!-- results table, written by scripts/results_table.py -->
-From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision f8dceb8, 2026-12-21`.
+From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision ecc864e, 2026-12-21`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
@@ -182,7 +182,7 @@ AMP_EN at tt and slow_cold, and the charge that pair B keeps at the end of the f
 is met at every corner.
 
 <!-- model plots, written by scripts/datasheet.py -->
-From the model bench at tt of `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision f8dceb8, 2026-12-21`. The first plot is the model's output spectrum for the worst of its 20 capacitor draws. The second is the first hold of one of the model's block simulations, the opamp powering on into pair A with the opamp and the capacitor pairs extracted, and the dashed line marks where the residue row reads it.
+From the model bench at tt of `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision ecc864e, 2026-12-21`. The first plot is the model's output spectrum for the worst of its 20 capacitor draws. The second is the first hold of one of the model's block simulations, the opamp powering on into pair A with the opamp and the capacitor pairs extracted, and the dashed line marks where the residue row reads it.
 
 ![Spectrum of the model near fs/2](model_spectrum.png)
 
