@@ -12,10 +12,7 @@ from model import spice  # noqa: E402
 
 def master_current(header, netlist, workdir, code):
     deck = trim.bias_deck(f"master current at code {code}", header, netlist, code, "bias_en", "viout")
-    path = os.path.join(workdir, f"master_code{code:02d}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    return spice.figure(spice.run(path), "amperes", path)
+    return trim.simulated_amperes(deck, os.path.join(workdir, f"master_code{code:02d}.sp"))
 
 
 def main():

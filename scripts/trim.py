@@ -11,7 +11,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import spice  # noqa: E402
-from model.spice import SimulationError  # noqa: E402
 
 NOMINAL = 20e-6
 
@@ -164,6 +163,13 @@ def bias_deck(title, header, netlist, code, enable, probe, settle=1e-6):
     return "\n".join(lines) + "\n"
 
 
+def simulated_amperes(deck, path):
+    """Writes a bias deck to path, runs it and returns the current that it prints."""
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return spice.figure(spice.run(path), "amperes", path)
+
+
 class SpiceReadings:
     """IBIAS_TEST at 0.9 V with TEST_BIAS high, one ngspice run per code."""
 
@@ -176,10 +182,7 @@ class SpiceReadings:
     def __call__(self, code):
         deck = bias_deck(f"IBIAS_TEST reading at code {code}", self.header, self.netlist,
                          code, "test_bias", "vpin")
-        path = os.path.join(self.workdir, f"test_code{code:02d}.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        return spice.figure(spice.run(path), "amperes", path)
+        return simulated_amperes(deck, os.path.join(self.workdir, f"test_code{code:02d}.sp"))
 
 
 def main(argv=None):
@@ -203,7 +206,7 @@ def main(argv=None):
         else:
             read = SpiceReadings(args.spice[0], args.spice[1], args.workdir)
         result = search(read)
-    except (ReadingError, SimulationError, OSError) as problem:
+    except (ReadingError, spice.SimulationError, OSError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
 

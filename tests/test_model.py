@@ -366,6 +366,9 @@ def test_garbled_or_empty_table_fails(tmp_path, text):
     (tmp_path / "t.dat").write_text(text)
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "t.dat")
+
+
+def test_missing_table_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "absent.dat")
 
