@@ -1,4 +1,4 @@
-* fuse code of the die, found in the run as the trim procedure finds it on the tester
+* fuse code of the die, found in the run by the trim procedure's search, at the corner's supply, not 1.8 V
 * a replica bias generator on its own supply is read at 27 c with TEST_BIAS high and its pin at 0.9 V, then
 * powered down, so it never loads a measured supply. the deck's bias generators take trim3 to trim0
 .param trim_code=8 trim_search=1 trim_fixed=-1

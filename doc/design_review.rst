@@ -225,3 +225,9 @@ benches. Each finding is repaired, and the last column names the run, row or tes
      - logic bench and its row logic_bench: pulses of 1, 2 and 11 cycles, a held START dropped in each of
        cycles 0, 1, 7, 10, 18 and 19, and pulses in each of cycles 1 to 19. ``signoff sim signoff/adc.toml
        logic`` prints failures = 0 with the repaired controller and 2829 with the previous one.
+   * - 11
+     - Documents called each row a die trimmed by the trim procedure, and the ideal code
+       floor(512 + Vin / LSB).
+     - low
+     - Each corner's code is found at its own supply, not 1.8 V; the ideal uses 511.75.
+     - README; datasheet

@@ -46,9 +46,10 @@ capacitor pairs are drawn; the other blocks are simulated from their schematics;
 switch bench, which includes the schematic of its gates itself). Rows judged on the Python model say so
 ahead of the netlists that gave the model its parameters, and "RTL" marks the controller's testbench and
 flow. Every bench that uses the bias generator first finds the fuse
-code that the trim procedure picks at 27 C for the corner's process and supply (8 at tt, 13 at slow_cold,
-2 at fast_hot), and runs at that code, so every row is a trimmed die. The untrimmed die, at code 8
-everywhere, is checked once in doc/crossings.rst.
+code that the trim procedure picks at 27 C for the corner's process at the corner's own supply (8 at tt,
+13 at slow_cold, 2 at fast_hot), not at the 1.8 V of the trim procedure, and runs at that code, so the
+rows leave out the change of supply between trim and use. The untrimmed die, at code 8 everywhere, is
+checked once in doc/crossings.rst.
 
 <!-- results table, written by scripts/results_table.py -->
 From `signoff run signoff/adc.toml, in .ci/run on a clean clone of revision ecc864e, 2026-12-21`.

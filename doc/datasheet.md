@@ -63,9 +63,11 @@ digit D(k) is -1, 0 or +1.
 The controller sums the raw code R = sum of D(k) 2^(10-k) over k = 1 to 10 and outputs
 DOUT = (R + 1023) >> 1, clamped to 0 to 1023. For an ideal converter this is
 
-    DOUT = floor(512 + Vin / LSB), clamped to 0 to 1023, with LSB = 2 Vref / 1024 = 1.172 mV
+    DOUT = floor(511.75 + Vin / LSB), clamped to 0 to 1023, with LSB = 2 Vref / 1024 = 1.172 mV
 
-where Vin = VINP - VINN. A comparator threshold error of up to Vref/4 is corrected by the redundancy.
+where Vin = VINP - VINN. The code edges sit a quarter LSB above the multiples of LSB: with every digit
+decided at plus and minus Vref/4, the raw code steps from R to R + 1 at Vin = (R + 0.5) Vref / 1024. A
+comparator threshold error of up to Vref/4 is corrected by the redundancy.
 
 ### Timing of START, DONE and DOUT
 
@@ -125,7 +127,9 @@ The logic supply VDDD feeds only the controller and is not included.
 The table gives the worst figure of each row at each corner. Corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C,
 resistors and capacitors low). Every bench that uses the bias generator first finds the fuse code that
-the trim procedure picks at 27 C for the corner's process and supply, so every row is a trimmed die.
+the trim procedure picks at 27 C for the corner's process at the corner's own supply (8 at tt, 13 at
+slow_cold, 2 at fast_hot), not at the 1.8 V of the trim procedure, so the rows leave out the change of
+supply between trim and use.
 Rows marked stretch are goals beyond the specification. The last column says where each figure comes
 from.
 
@@ -215,7 +219,7 @@ to the upper bracketing code. Each of these means a test fault (an open or short
 garbled record), and the part must be read again rather than trimmed.
 
 The trimmed master current is within 5% of nominal at 27 C at every process and supply corner (row
-bias_trim).
+bias_trim, with each die trimmed at the supply of its corner).
 
 ## Layout
 
