@@ -226,8 +226,7 @@ benches. Each finding is repaired, and the last column names the run, row or tes
        cycles 0, 1, 7, 10, 18 and 19, and pulses in each of cycles 1 to 19. ``signoff sim signoff/adc.toml
        logic`` prints failures = 0 with the repaired controller and 2829 with the previous one.
    * - 11
-     - Documents called each row a die trimmed by the trim procedure, and the ideal code
-       floor(512 + Vin / LSB).
+     - Documents called each row trimmed by the trim procedure, and the ideal code floor(512 + Vin / LSB).
      - low
-     - Each corner's code is found at its own supply, not 1.8 V; the ideal uses 511.75.
-     - README; datasheet
+     - They say codes are found at each corner's supply; the ideal is 511.75.
+     - no test; the ideal model matched at 2,000,001 inputs
